@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+
+LEAVES := core fb1 chop_out lpf ota2 fb2 bias clkgen
+BUILD := build
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+.PHONY: all netlists synth logic logic-bench figures test clean
+
+all: netlists synth logic figures
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@ && grep -qi '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# LOGIC
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+LOGIC := $(BUILD)/logic
+
+synth: $(LOGIC)/chop_ctrl_gates.v
+
+logic: $(LOGIC)/chop_ctrl.vvp
+
+$(LOGIC)/chop_ctrl_gates.v: rtl/chop_ctrl.sv flow/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -c flow/synth.tcl -l $(@D)/synth.log
+
+# The kit's cell models draw one known complaint about their specify blocks
+$(LOGIC)/chop_ctrl.vvp: tb/chop_ctrl_cosim.v $(LOGIC)/chop_ctrl_gates.v
+	iverilog -g2012 -s chop_ctrl_cosim -o $@ $^ $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v \
+	  2> $(@D)/cosim_compile.log || { cat $(@D)/cosim_compile.log; rm -f $@; exit 1; }
+	@grep -v 'sorry: ifnone with an edge-sensitive path' $(@D)/cosim_compile.log || true
+
+logic-bench: $(LOGIC)/chop_ctrl_gates.v
+	sh tb/chop_ctrl_bench.sh rtl
+	sh tb/chop_ctrl_bench.sh gates
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,65 @@
+GEMLINE-CHOPPER tone bench: gain in both ranges, electrode DC tolerance, low-range THD
+.include spice/channel.spice
+
+.param fsig=1k fchop=50k
+.param amp=100u vdc=0 rhi=1
+* chopped input resistance of the two Cin1 (10 pF plus bottom plate) seen between the pins
+.param rin={1/(2*fchop*10.2p)}
+.param vcap={vdc*10meg/(20meg+rin)}
+
+* SUPPLY AND CONTROL PINS
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 1
+vss vss 0 0
+vclk clks 0 pulse(0 {vdd} 5u 5n 5n {0.5/fchop-5n} {1/fchop})
+rclk clks clk 50
+vpd pds 0 pwl(0 {vdd} 2u {vdd} 2.005u 0)
+rpd pds pd 50
+vrange ranges 0 {rhi*vdd}
+rrange ranges range_hi 50
+
+* ELECTRODES
+vcm cm 0 {vdd/2}
+vsigp sp0 cm sin(0 {amp/2} {fsig})
+vdcp sp sp0 {vdc}
+vsign sn cm sin(0 {-amp/2} {fsig})
+rep sp inp 10meg
+rsp sp ep 10k
+cep ep inp 1.7n
+ren sn inn 10meg
+rsn sn en 10k
+cen en inn 1.7n
+.ic v(ep)={vdd/2+vdc} v(inp)={vdd/2+vdc-vcap} v(en)={vdd/2} v(inn)={vdd/2+vcap}
+
+* CHANNEL AND LOAD
+xdut vdd vss inp inn outp outn clk pd range_hi channel
+clp outp vss 2p
+cln outn vss 2p
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+let runs = 0
+foreach run hi dc lo
+  if $run eq 'dc'
+    alterparam vdc=50m
+  end
+  if $run eq 'lo'
+    alterparam vdc=0
+    alterparam amp=2m
+    alterparam rhi=0
+  end
+  reset
+  tran 0.2u 1.2m 0 0.2u
+  let vout = v(outp)-v(outn)
+  let vsrc = v(sp0)-v(sn)
+  let vpin = v(inp)-v(inn)
+  linearize vout vsrc vpin
+  wrdata tone_$run.txt vout vsrc vpin
+  rusage totiter
+  rusage cputime
+  destroy all
+end
+.endc
+.end

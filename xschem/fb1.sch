@@ -1,0 +1,103 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=chp}
+C {iopin.sym} -400 -180 0 0 {name=p2 lab=chn}
+C {iopin.sym} -400 -160 0 0 {name=p3 lab=gp}
+C {iopin.sym} -400 -140 0 0 {name=p4 lab=gn}
+C {iopin.sym} -400 -120 0 0 {name=p5 lab=o1p}
+C {iopin.sym} -400 -100 0 0 {name=p6 lab=o1n}
+C {ipin.sym} -400 -80 0 0 {name=p7 lab=settle1}
+C {ipin.sym} -400 -60 0 0 {name=p8 lab=vpr1}
+C {iopin.sym} -400 -40 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 -20 0 0 {name=p10 lab=vss}
+T {Cin1 10 pF: 100 units, top plate on the virtual ground} 0 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN1 model=cap_cmim w=8u l=8u m=100 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=gp}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=chp}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CIN2 model=cap_cmim w=8u l=8u m=100 spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=gn}
+C {lab_pin.sym} 200 30 0 0 {name=l4 lab=chn}
+T {Cf1 81 fF, trimmed so that tt lands on 40 dB with settling and S1 PR parasitics} 400 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CF1 model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=gp}
+C {lab_pin.sym} 400 30 0 0 {name=l6 lab=o1n}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CF2 model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=gn}
+C {lab_pin.sym} 600 30 0 0 {name=l8 lab=o1p}
+T {pseudo-resistors: gate at vpr1 tracks the replica in bias, about 0.5 GOhm for fHP1 near 3 kHz} 0 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPA1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l9 lab=gp}
+C {lab_pin.sym} -20 200 0 0 {name=l10 lab=vpr1}
+C {lab_pin.sym} 20 170 0 0 {name=l11 lab=pm1}
+C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPB1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 230 0 0 {name=l13 lab=o1n}
+C {lab_pin.sym} 180 200 0 0 {name=l14 lab=vpr1}
+C {lab_pin.sym} 220 170 0 0 {name=l15 lab=pm1}
+C {lab_pin.sym} 220 200 0 0 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MPA2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 230 0 0 {name=l17 lab=gn}
+C {lab_pin.sym} 380 200 0 0 {name=l18 lab=vpr1}
+C {lab_pin.sym} 420 170 0 0 {name=l19 lab=pm2}
+C {lab_pin.sym} 420 200 0 0 {name=l20 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MPB2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 230 0 0 {name=l21 lab=o1p}
+C {lab_pin.sym} 580 200 0 0 {name=l22 lab=vpr1}
+C {lab_pin.sym} 620 170 0 0 {name=l23 lab=pm2}
+C {lab_pin.sym} 620 200 0 0 {name=l24 lab=vdd}
+T {settle1 inverter} 0 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l25 lab=settle1b}
+C {lab_pin.sym} -20 400 0 0 {name=l26 lab=settle1}
+C {lab_pin.sym} 20 430 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 20 400 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l29 lab=settle1b}
+C {lab_pin.sym} -20 600 0 0 {name=l30 lab=settle1}
+C {lab_pin.sym} 20 570 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 20 600 0 0 {name=l32 lab=vdd}
+T {S1: small TG for little charge injection on gp; its Ron is far below the 300 kOhm} 200 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 370 0 0 {name=l33 lab=gp}
+C {lab_pin.sym} 180 400 0 0 {name=l34 lab=settle1}
+C {lab_pin.sym} 220 430 0 0 {name=l35 lab=r1}
+C {lab_pin.sym} 220 400 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MS1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 630 0 0 {name=l37 lab=gp}
+C {lab_pin.sym} 180 600 0 0 {name=l38 lab=settle1b}
+C {lab_pin.sym} 220 570 0 0 {name=l39 lab=r1}
+C {lab_pin.sym} 220 600 0 0 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MS2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 0 {name=l41 lab=gn}
+C {lab_pin.sym} 380 400 0 0 {name=l42 lab=settle1}
+C {lab_pin.sym} 420 430 0 0 {name=l43 lab=r2}
+C {lab_pin.sym} 420 400 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MS2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 630 0 0 {name=l45 lab=gn}
+C {lab_pin.sym} 380 600 0 0 {name=l46 lab=settle1b}
+C {lab_pin.sym} 420 570 0 0 {name=l47 lab=r2}
+C {lab_pin.sym} 420 600 0 0 {name=l48 lab=vdd}
+T {300 kOhm on the output side: the settle loop keeps a small beta at high frequency} 600 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RS1 w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 370 0 0 {name=l49 lab=r1}
+C {lab_pin.sym} 600 430 0 0 {name=l50 lab=o1n}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RS2 w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 370 0 0 {name=l51 lab=r2}
+C {lab_pin.sym} 800 430 0 0 {name=l52 lab=o1p}
+T {MIM BOTTOM PLATES} 0 770 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW1 model=cparasitic C=190f spiceprefix=X}
+C {lab_pin.sym} 0 770 0 0 {name=l53 lab=chp}
+C {lab_pin.sym} 0 830 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 800 0 0 {name=CW2 model=cparasitic C=190f spiceprefix=X}
+C {lab_pin.sym} 100 770 0 0 {name=l55 lab=chn}
+C {lab_pin.sym} 100 830 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 770 0 0 {name=l57 lab=r1}
+C {lab_pin.sym} 200 830 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 770 0 0 {name=l59 lab=r2}
+C {lab_pin.sym} 300 830 0 0 {name=l60 lab=vss}

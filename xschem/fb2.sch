@@ -1,0 +1,148 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=ip}
+C {iopin.sym} -400 -180 0 0 {name=p2 lab=in}
+C {iopin.sym} -400 -160 0 0 {name=p3 lab=gp}
+C {iopin.sym} -400 -140 0 0 {name=p4 lab=gn}
+C {iopin.sym} -400 -120 0 0 {name=p5 lab=op}
+C {iopin.sym} -400 -100 0 0 {name=p6 lab=on}
+C {ipin.sym} -400 -80 0 0 {name=p7 lab=settle2}
+C {ipin.sym} -400 -60 0 0 {name=p8 lab=rng}
+C {iopin.sym} -400 -40 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 -20 0 0 {name=p10 lab=vss}
+T {unit 11u x 11u, 183 fF; Cin2 10 units} 0 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN1 model=cap_cmim w=11u l=11u m=10 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=gp}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ip}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CIN2 model=cap_cmim w=11u l=11u m=10 spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=gn}
+C {lab_pin.sym} 200 30 0 0 {name=l4 lab=in}
+T {Cf2: one unit always (high range, 20 dB), nine more in the low range (0 dB)} 400 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CF1 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=gp}
+C {lab_pin.sym} 400 30 0 0 {name=l6 lab=on}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CF2 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=gn}
+C {lab_pin.sym} 600 30 0 0 {name=l8 lab=op}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CL1 model=cap_cmim w=11u l=11u m=9 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=x1}
+C {lab_pin.sym} 800 30 0 0 {name=l10 lab=on}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CL2 model=cap_cmim w=11u l=11u m=9 spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=l11 lab=x2}
+C {lab_pin.sym} 1000 30 0 0 {name=l12 lab=op}
+T {range switches: TG to gp when rng = 0, x grounded when rng = 1} 0 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l13 lab=rngb}
+C {lab_pin.sym} -20 200 0 0 {name=l14 lab=rng}
+C {lab_pin.sym} 20 230 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 20 200 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 0 {name=l17 lab=rngb}
+C {lab_pin.sym} -20 400 0 0 {name=l18 lab=rng}
+C {lab_pin.sym} 20 370 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 20 400 0 0 {name=l20 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MR1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l21 lab=x1}
+C {lab_pin.sym} 180 200 0 0 {name=l22 lab=rngb}
+C {lab_pin.sym} 220 230 0 0 {name=l23 lab=gp}
+C {lab_pin.sym} 220 200 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MR1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 430 0 0 {name=l25 lab=x1}
+C {lab_pin.sym} 180 400 0 0 {name=l26 lab=rng}
+C {lab_pin.sym} 220 370 0 0 {name=l27 lab=gp}
+C {lab_pin.sym} 220 400 0 0 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MR2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l29 lab=x2}
+C {lab_pin.sym} 380 200 0 0 {name=l30 lab=rngb}
+C {lab_pin.sym} 420 230 0 0 {name=l31 lab=gn}
+C {lab_pin.sym} 420 200 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MR2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 430 0 0 {name=l33 lab=x2}
+C {lab_pin.sym} 380 400 0 0 {name=l34 lab=rng}
+C {lab_pin.sym} 420 370 0 0 {name=l35 lab=gn}
+C {lab_pin.sym} 420 400 0 0 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MG1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 0 {name=l37 lab=x1}
+C {lab_pin.sym} 580 200 0 0 {name=l38 lab=rng}
+C {lab_pin.sym} 620 230 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 620 200 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MG2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l41 lab=x2}
+C {lab_pin.sym} 780 200 0 0 {name=l42 lab=rng}
+C {lab_pin.sym} 820 230 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 820 200 0 0 {name=l44 lab=vss}
+T {pseudo-resistors at Vgs = 0 with bulk at vdd: hundreds of GOhm for fHP2 below 5 Hz} 0 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPA1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l45 lab=gp}
+C {lab_pin.sym} -20 600 0 0 {name=l46 lab=pm1}
+C {lab_pin.sym} 20 570 0 0 {name=l47 lab=pm1}
+C {lab_pin.sym} 20 600 0 0 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MPB1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 630 0 0 {name=l49 lab=on}
+C {lab_pin.sym} 180 600 0 0 {name=l50 lab=pm1}
+C {lab_pin.sym} 220 570 0 0 {name=l51 lab=pm1}
+C {lab_pin.sym} 220 600 0 0 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPA2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 630 0 0 {name=l53 lab=gn}
+C {lab_pin.sym} 380 600 0 0 {name=l54 lab=pm2}
+C {lab_pin.sym} 420 570 0 0 {name=l55 lab=pm2}
+C {lab_pin.sym} 420 600 0 0 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MPB2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 0 {name=l57 lab=op}
+C {lab_pin.sym} 580 600 0 0 {name=l58 lab=pm2}
+C {lab_pin.sym} 620 570 0 0 {name=l59 lab=pm2}
+C {lab_pin.sym} 620 600 0 0 {name=l60 lab=vdd}
+T {settle2 inverter and S2 with 200 kOhm on the output side} 0 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l61 lab=settle2b}
+C {lab_pin.sym} -20 800 0 0 {name=l62 lab=settle2}
+C {lab_pin.sym} 20 830 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 20 800 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 0 {name=l65 lab=settle2b}
+C {lab_pin.sym} -20 1000 0 0 {name=l66 lab=settle2}
+C {lab_pin.sym} 20 970 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 20 1000 0 0 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 770 0 0 {name=l69 lab=gp}
+C {lab_pin.sym} 180 800 0 0 {name=l70 lab=settle2}
+C {lab_pin.sym} 220 830 0 0 {name=l71 lab=r1}
+C {lab_pin.sym} 220 800 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MS1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1030 0 0 {name=l73 lab=gp}
+C {lab_pin.sym} 180 1000 0 0 {name=l74 lab=settle2b}
+C {lab_pin.sym} 220 970 0 0 {name=l75 lab=r1}
+C {lab_pin.sym} 220 1000 0 0 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 770 0 0 {name=l77 lab=gn}
+C {lab_pin.sym} 380 800 0 0 {name=l78 lab=settle2}
+C {lab_pin.sym} 420 830 0 0 {name=l79 lab=r2}
+C {lab_pin.sym} 420 800 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MS2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1030 0 0 {name=l81 lab=gn}
+C {lab_pin.sym} 380 1000 0 0 {name=l82 lab=settle2b}
+C {lab_pin.sym} 420 970 0 0 {name=l83 lab=r2}
+C {lab_pin.sym} 420 1000 0 0 {name=l84 lab=vdd}
+C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=RS1 w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 770 0 0 {name=l85 lab=r1}
+C {lab_pin.sym} 600 830 0 0 {name=l86 lab=on}
+C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=RS2 w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 770 0 0 {name=l87 lab=r2}
+C {lab_pin.sym} 800 830 0 0 {name=l88 lab=op}
+T {MIM BOTTOM PLATES} 0 1170 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=36f spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l89 lab=ip}
+C {lab_pin.sym} 0 1230 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 1200 0 0 {name=CW2 model=cparasitic C=36f spiceprefix=X}
+C {lab_pin.sym} 100 1170 0 0 {name=l91 lab=in}
+C {lab_pin.sym} 100 1230 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=CW3 model=cparasitic C=33f spiceprefix=X}
+C {lab_pin.sym} 200 1170 0 0 {name=l93 lab=on}
+C {lab_pin.sym} 200 1230 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 1200 0 0 {name=CW4 model=cparasitic C=33f spiceprefix=X}
+C {lab_pin.sym} 300 1170 0 0 {name=l95 lab=op}
+C {lab_pin.sym} 300 1230 0 0 {name=l96 lab=vss}
