@@ -38,6 +38,21 @@ $(LOGIC)/chop_ctrl.vvp: tb/chop_ctrl_cosim.v $(LOGIC)/chop_ctrl_gates.v
 	  2> $(@D)/cosim_compile.log || { cat $(@D)/cosim_compile.log; rm -f $@; exit 1; }
 	@grep -v 'sorry: ifnone with an edge-sensitive path' $(@D)/cosim_compile.log || true
 
+# FIGURES AND TESTS
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := tone modes psr noise pm startup logic
+
+figures: netlists synth logic
+	@for bench in $(BENCHES); do signoff sim signoff/channel.toml $$bench --corner tt || exit 1; done
+
+test: netlists synth logic
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
+
 logic-bench: $(LOGIC)/chop_ctrl_gates.v
 	sh tb/chop_ctrl_bench.sh rtl
 	sh tb/chop_ctrl_bench.sh gates

@@ -1,4 +1,12 @@
 GEMLINE-CHOPPER tone bench: gain in both ranges, electrode DC tolerance, low-range THD
+.include build/xschem/core.spice
+.include build/xschem/fb1.spice
+.include build/xschem/chop_out.spice
+.include build/xschem/lpf.spice
+.include build/xschem/ota2.spice
+.include build/xschem/fb2.spice
+.include build/xschem/bias.spice
+.include build/xschem/clkgen.spice
 .include spice/channel.spice
 
 .param fsig=1k fchop=50k
@@ -41,11 +49,14 @@ cln outn vss 2p
 set wr_singlescale
 set wr_vecnames
 let runs = 0
-foreach run hi dc lo
-  if $run eq 'dc'
+foreach case 1 2 3
+  set run = hi
+  if $case = 2
+    set run = dc
     alterparam vdc=50m
   end
-  if $run eq 'lo'
+  if $case = 3
+    set run = lo
     alterparam vdc=0
     alterparam amp=2m
     alterparam rhi=0

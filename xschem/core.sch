@@ -176,10 +176,10 @@ C {lab_pin.sym} 800 1030 0 0 {name=l110 lab=vcms}
 C {sg13g2_pr/rppd.sym} 1000 1000 0 0 {name=RS2 w=0.5u l=3850u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 970 0 0 {name=l111 lab=o1n}
 C {lab_pin.sym} 1000 1030 0 0 {name=l112 lab=vcms}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CS1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CS1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 0 {name=l113 lab=vcms}
 C {lab_pin.sym} 1200 1030 0 0 {name=l114 lab=o1p}
-C {sg13g2_pr/cap_cmim.sym} 1400 1000 0 0 {name=CS2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1000 0 0 {name=CS2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 970 0 0 {name=l115 lab=vcms}
 C {lab_pin.sym} 1400 1030 0 0 {name=l116 lab=o1n}
 T {CMFB amplifier: 5 uA tails, 100 kOhm degeneration sets the CM loop crossover} 0 1170 0 0 0.2 0.2 {}

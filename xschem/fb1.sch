@@ -14,6 +14,7 @@ C {ipin.sym} -400 -80 0 0 {name=p7 lab=settle1}
 C {ipin.sym} -400 -60 0 0 {name=p8 lab=vpr1}
 C {iopin.sym} -400 -40 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -20 0 0 {name=p10 lab=vss}
+C {ipin.sym} -400 0 0 0 {name=p11 lab=vcm1}
 T {Cin1 10 pF: 100 units, top plate on the virtual ground} 0 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN1 model=cap_cmim w=8u l=8u m=100 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=gp}
@@ -81,13 +82,46 @@ C {lab_pin.sym} 420 630 0 0 {name=l45 lab=gn}
 C {lab_pin.sym} 380 600 0 0 {name=l46 lab=settle1b}
 C {lab_pin.sym} 420 570 0 0 {name=l47 lab=r2}
 C {lab_pin.sym} 420 600 0 0 {name=l48 lab=vdd}
-T {300 kOhm on the output side: the settle loop keeps a small beta at high frequency} 600 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RS1 w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 370 0 0 {name=l49 lab=r1}
-C {lab_pin.sym} 600 430 0 0 {name=l50 lab=o1n}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RS2 w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 370 0 0 {name=l51 lab=r2}
-C {lab_pin.sym} 800 430 0 0 {name=l52 lab=o1p}
+T {settle T-network: 15.6 MOhm from o1 to gp puts the Cf1 zero below the loop crossover, while gp sees 306 kOhm to vcm1} 600 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RT1 w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 370 0 0 {name=l49 lab=o1n}
+C {lab_pin.sym} 600 430 0 0 {name=l50 lab=t1}
+C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=RT2 w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 370 0 0 {name=l61 lab=t1}
+C {lab_pin.sym} 700 430 0 0 {name=l62 lab=r1}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RT3 w=0.5u l=8.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 370 0 0 {name=l63 lab=t1}
+C {lab_pin.sym} 800 430 0 0 {name=l64 lab=c1}
+C {sg13g2_pr/rppd.sym} 900 400 0 0 {name=RT4 w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 370 0 0 {name=l51 lab=o1p}
+C {lab_pin.sym} 900 430 0 0 {name=l52 lab=t2}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RT5 w=0.5u l=577u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 370 0 0 {name=l65 lab=t2}
+C {lab_pin.sym} 1000 430 0 0 {name=l66 lab=r2}
+C {sg13g2_pr/rppd.sym} 1100 400 0 0 {name=RT6 w=0.5u l=8.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 370 0 0 {name=l67 lab=t2}
+C {lab_pin.sym} 1100 430 0 0 {name=l68 lab=c2}
+T {S1c: the T-networks' shunt ends to vcm1; open, they hang from o1 with no DC load} 600 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MS3N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 0 {name=l69 lab=c1}
+C {lab_pin.sym} 580 600 0 0 {name=l70 lab=settle1}
+C {lab_pin.sym} 620 630 0 0 {name=l71 lab=vcm1}
+C {lab_pin.sym} 620 600 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MS3P l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 630 0 0 {name=l73 lab=c1}
+C {lab_pin.sym} 780 600 0 0 {name=l74 lab=settle1b}
+C {lab_pin.sym} 820 570 0 0 {name=l75 lab=vcm1}
+C {lab_pin.sym} 820 600 0 0 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MS4N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 0 {name=l77 lab=c2}
+C {lab_pin.sym} 980 600 0 0 {name=l78 lab=settle1}
+C {lab_pin.sym} 1020 630 0 0 {name=l79 lab=vcm1}
+C {lab_pin.sym} 1020 600 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MS4P l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 0 {name=l81 lab=c2}
+C {lab_pin.sym} 1180 600 0 0 {name=l82 lab=settle1b}
+C {lab_pin.sym} 1220 570 0 0 {name=l83 lab=vcm1}
+C {lab_pin.sym} 1220 600 0 0 {name=l84 lab=vdd}
 T {MIM BOTTOM PLATES} 0 770 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW1 model=cparasitic C=190f spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l53 lab=chp}
@@ -96,8 +130,8 @@ C {sg13g2_pr/cap_cpara.sym} 100 800 0 0 {name=CW2 model=cparasitic C=190f spicep
 C {lab_pin.sym} 100 770 0 0 {name=l55 lab=chn}
 C {lab_pin.sym} 100 830 0 0 {name=l56 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 770 0 0 {name=l57 lab=r1}
+C {lab_pin.sym} 200 770 0 0 {name=l57 lab=t1}
 C {lab_pin.sym} 200 830 0 0 {name=l58 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 770 0 0 {name=l59 lab=r2}
+C {lab_pin.sym} 300 770 0 0 {name=l59 lab=t2}
 C {lab_pin.sym} 300 830 0 0 {name=l60 lab=vss}

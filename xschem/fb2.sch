@@ -34,7 +34,7 @@ C {lab_pin.sym} 800 30 0 0 {name=l10 lab=on}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CL2 model=cap_cmim w=11u l=11u m=9 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l11 lab=x2}
 C {lab_pin.sym} 1000 30 0 0 {name=l12 lab=op}
-T {range switches: TG to gp when rng = 0, x grounded when rng = 1} 0 170 0 0 0.2 0.2 {}
+T {range switches: TG to gp when rng = 0, idle units shorted to the output when rng = 1, so no off switch sees a DC drop from gp} 0 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l13 lab=rngb}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=rng}
@@ -65,16 +65,26 @@ C {lab_pin.sym} 420 430 0 0 {name=l33 lab=x2}
 C {lab_pin.sym} 380 400 0 0 {name=l34 lab=rng}
 C {lab_pin.sym} 420 370 0 0 {name=l35 lab=gn}
 C {lab_pin.sym} 420 400 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MG1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MG1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l37 lab=x1}
 C {lab_pin.sym} 580 200 0 0 {name=l38 lab=rng}
-C {lab_pin.sym} 620 230 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 620 230 0 0 {name=l39 lab=on}
 C {lab_pin.sym} 620 200 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MG2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MG1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 430 0 0 {name=l97 lab=x1}
+C {lab_pin.sym} 580 400 0 0 {name=l98 lab=rngb}
+C {lab_pin.sym} 620 370 0 0 {name=l99 lab=on}
+C {lab_pin.sym} 620 400 0 0 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MG2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l41 lab=x2}
 C {lab_pin.sym} 780 200 0 0 {name=l42 lab=rng}
-C {lab_pin.sym} 820 230 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 820 230 0 0 {name=l43 lab=op}
 C {lab_pin.sym} 820 200 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MG2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 430 0 0 {name=l101 lab=x2}
+C {lab_pin.sym} 780 400 0 0 {name=l102 lab=rngb}
+C {lab_pin.sym} 820 370 0 0 {name=l103 lab=op}
+C {lab_pin.sym} 820 400 0 0 {name=l104 lab=vdd}
 T {pseudo-resistors at Vgs = 0 with bulk at vdd: hundreds of GOhm for fHP2 below 5 Hz} 0 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPA1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l45 lab=gp}
@@ -96,7 +106,7 @@ C {lab_pin.sym} 620 630 0 0 {name=l57 lab=op}
 C {lab_pin.sym} 580 600 0 0 {name=l58 lab=pm2}
 C {lab_pin.sym} 620 570 0 0 {name=l59 lab=pm2}
 C {lab_pin.sym} 620 600 0 0 {name=l60 lab=vdd}
-T {settle2 inverter and S2 with 200 kOhm on the output side} 0 770 0 0 0.2 0.2 {}
+T {settle2 inverter and S2 straight across Cf2: OTA2 is stable as a follower} 0 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l61 lab=settle2b}
 C {lab_pin.sym} -20 800 0 0 {name=l62 lab=settle2}
@@ -107,32 +117,26 @@ C {lab_pin.sym} 20 1030 0 0 {name=l65 lab=settle2b}
 C {lab_pin.sym} -20 1000 0 0 {name=l66 lab=settle2}
 C {lab_pin.sym} 20 970 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 20 1000 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MS1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l69 lab=gp}
 C {lab_pin.sym} 180 800 0 0 {name=l70 lab=settle2}
-C {lab_pin.sym} 220 830 0 0 {name=l71 lab=r1}
+C {lab_pin.sym} 220 830 0 0 {name=l71 lab=on}
 C {lab_pin.sym} 220 800 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MS1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MS1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1030 0 0 {name=l73 lab=gp}
 C {lab_pin.sym} 180 1000 0 0 {name=l74 lab=settle2b}
-C {lab_pin.sym} 220 970 0 0 {name=l75 lab=r1}
+C {lab_pin.sym} 220 970 0 0 {name=l75 lab=on}
 C {lab_pin.sym} 220 1000 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l77 lab=gn}
 C {lab_pin.sym} 380 800 0 0 {name=l78 lab=settle2}
-C {lab_pin.sym} 420 830 0 0 {name=l79 lab=r2}
+C {lab_pin.sym} 420 830 0 0 {name=l79 lab=op}
 C {lab_pin.sym} 420 800 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MS2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MS2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1030 0 0 {name=l81 lab=gn}
 C {lab_pin.sym} 380 1000 0 0 {name=l82 lab=settle2b}
-C {lab_pin.sym} 420 970 0 0 {name=l83 lab=r2}
+C {lab_pin.sym} 420 970 0 0 {name=l83 lab=op}
 C {lab_pin.sym} 420 1000 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=RS1 w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 770 0 0 {name=l85 lab=r1}
-C {lab_pin.sym} 600 830 0 0 {name=l86 lab=on}
-C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=RS2 w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 770 0 0 {name=l87 lab=r2}
-C {lab_pin.sym} 800 830 0 0 {name=l88 lab=op}
 T {MIM BOTTOM PLATES} 0 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=36f spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l89 lab=ip}

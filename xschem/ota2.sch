@@ -63,12 +63,12 @@ C {lab_pin.sym} 220 370 0 0 {name=l33 lab=on}
 C {lab_pin.sym} 180 400 0 0 {name=l34 lab=d2}
 C {lab_pin.sym} 220 430 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 220 400 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M7 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M7 l=2u w=11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 430 0 0 {name=l37 lab=op}
 C {lab_pin.sym} 380 400 0 0 {name=l38 lab=vcp}
 C {lab_pin.sym} 420 370 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M8 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M8 l=2u w=11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 430 0 0 {name=l41 lab=on}
 C {lab_pin.sym} 580 400 0 0 {name=l42 lab=vcp}
 C {lab_pin.sym} 620 370 0 0 {name=l43 lab=vdd}
@@ -95,16 +95,16 @@ C {lab_pin.sym} 1380 400 0 0 {name=l58 lab=vbw}
 C {lab_pin.sym} 1420 430 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1420 400 0 0 {name=l60 lab=vss}
 T {Miller: unity-gain stable into 2 pF, Rz gives a left-half-plane zero} 0 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RZ1 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RZ1 w=0.5u l=45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l61 lab=op}
 C {lab_pin.sym} 0 630 0 0 {name=l62 lab=z1}
-C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CC1 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CC1 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 570 0 0 {name=l63 lab=d1}
 C {lab_pin.sym} 200 630 0 0 {name=l64 lab=z1}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RZ2 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RZ2 w=0.5u l=45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l65 lab=on}
 C {lab_pin.sym} 400 630 0 0 {name=l66 lab=z2}
-C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CC2 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CC2 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l67 lab=d2}
 C {lab_pin.sym} 600 630 0 0 {name=l68 lab=z2}
 T {CM sense 2 MOhm with lead caps} 800 570 0 0 0.2 0.2 {}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 1020 970 0 0 {name=l103 lab=vcp}
 C {lab_pin.sym} 980 1000 0 0 {name=l104 lab=cma}
 C {lab_pin.sym} 1020 1030 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 1020 1000 0 0 {name=l106 lab=vss}
-T {M7 M8 at 10x} 1200 770 0 0 0.2 0.2 {}
+T {M7 M8 at 5.5x: 11 uA at balance} 1200 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MPD l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 830 0 0 {name=l107 lab=vcp}
 C {lab_pin.sym} 1180 800 0 0 {name=l108 lab=vcp}

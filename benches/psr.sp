@@ -1,0 +1,54 @@
+GEMLINE-CHOPPER supply rejection bench: 10 mVpk at 2 kHz on the supply, 100 uVpk at 1 kHz at the input
+.include build/xschem/core.spice
+.include build/xschem/fb1.spice
+.include build/xschem/chop_out.spice
+.include build/xschem/lpf.spice
+.include build/xschem/ota2.spice
+.include build/xschem/fb2.spice
+.include build/xschem/bias.spice
+.include build/xschem/clkgen.spice
+.include spice/channel.spice
+
+.param fsig=1k fsup=2k fchop=50k amp=100u
+
+* SUPPLY WITH ITS TONE, AND CONTROL PINS
+vsup vsrc 0 dc {vdd} sin({vdd} 10m {fsup})
+rsup vsrc vdd 1
+vss vss 0 0
+vclk clks 0 pulse(0 {vdd} 5u 5n 5n {0.5/fchop-5n} {1/fchop})
+rclk clks clk 50
+vpd pds 0 pwl(0 {vdd} 2u {vdd} 2.005u 0)
+rpd pds pd 50
+vrange ranges 0 {vdd}
+rrange ranges range_hi 50
+
+* ELECTRODES
+vcm cm 0 {vdd/2}
+vsigp sp cm sin(0 {amp/2} {fsig})
+vsign sn cm sin(0 {-amp/2} {fsig})
+rep sp inp 10meg
+rsp sp ep 10k
+cep ep inp 1.7n
+ren sn inn 10meg
+rsn sn en 10k
+cen en inn 1.7n
+.ic v(ep)={vdd/2} v(inp)={vdd/2} v(en)={vdd/2} v(inn)={vdd/2}
+
+* CHANNEL AND LOAD
+xdut vdd vss inp inn outp outn clk pd range_hi channel
+clp outp vss 2p
+cln outn vss 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.2u 1.2m 0 0.2u
+let vout = v(outp)-v(outn)
+let vsrc = v(sp)-v(sn)
+meas tran run_at when v(xdut.run)={vdd/2} rise=1
+linearize vout vsrc
+wrdata psr.txt vout vsrc
+rusage totiter
+rusage cputime
+.endc
+.end

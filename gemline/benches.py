@@ -1,0 +1,140 @@
+"""Figures of the channel's transient benches, read from the waveforms their decks write.
+
+Run as `python3 -m gemline.benches BENCH` with SIGNOFF_DIR naming the run folder.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .figures import dc_drift, figure_line, gain_db, peak, supply_tone_v, thd_db
+from .tonefit import fit_tones
+from .waveform import WaveformError, read_wrdata
+
+SIGNAL_HZ = 1e3
+SUPPLY_HZ = 2e3
+WINDOW = (0.2e-3, 1.2e-3)
+SWING_V = 0.6                 # differential swing of stage 2, +/-0.3 V per output
+TARGET_DB = {"hi": 60.0, "lo": 40.0}
+
+
+def _gain(folder, run, harmonics=1, window=WINDOW):
+    wave = read_wrdata(folder / f"tone_{run}.txt")
+    source = fit_tones(wave, "vsrc", SIGNAL_HZ, *window, exponential=False)
+    output = fit_tones(wave, "vout", SIGNAL_HZ, *window, harmonics=harmonics)
+    return wave, source, output
+
+
+def tone(folder):
+    """Gain in both ranges, the shift under electrode DC, low-range THD, pin drift and output peaks."""
+    lines = []
+    gains = {}
+    for run in ("hi", "dc", "lo"):
+        wave, source, output = _gain(folder, run, harmonics=5 if run == "lo" else 1)
+        gains[run] = gain_db(source, output, SIGNAL_HZ)
+        pins = fit_tones(wave, "vpin", SIGNAL_HZ, *WINDOW)
+        lines.append(figure_line(f"pins_drift_{run}_uv", 1e6 * dc_drift(pins)))
+        lines.append(figure_line(f"out_peak_{run}_swing", peak(wave, "vout", *WINDOW) / SWING_V))
+        lines.append(figure_line(f"out_tau_{run}_us", 1e6 * output.tau))
+        if run == "lo":
+            lines.append(figure_line("thd_lo_db", thd_db(output, SIGNAL_HZ, 5)))
+    lines.append(figure_line("gain_hi_db", gains["hi"]))
+    lines.append(figure_line("gain_lo_db", gains["lo"]))
+    lines.append(figure_line("gain_dc_db", gains["dc"]))
+    lines.append(figure_line("dc_shift_db", abs(gains["dc"] - gains["hi"])))
+    return lines
+
+
+def modes(folder):
+    """Worst gain error of the high- and low-range segments of one run, and the larger mean supply power."""
+    wave = read_wrdata(folder / "modes.txt")
+    lines = []
+    errors = []
+    powers = []
+    for segment, window in (("hi", WINDOW), ("lo", (1.4e-3, 2.4e-3))):
+        source = fit_tones(wave, "vsrc", SIGNAL_HZ, *window, exponential=False)
+        output = fit_tones(wave, "vout", SIGNAL_HZ, *window)
+        gain = gain_db(source, output, SIGNAL_HZ)
+        errors.append(abs(gain - TARGET_DB[segment]))
+        span = wave.span(*window)
+        power = float(np.mean(wave.column("psup")[span]))
+        powers.append(power)
+        lines.append(figure_line(f"gain_{segment}_db", gain))
+        lines.append(figure_line(f"power_{segment}_uw", 1e6 * power))
+    lines.append(figure_line("gain_err_db", max(errors)))
+    lines.append(figure_line("power_uw", 1e6 * max(powers)))
+    return lines
+
+
+def psr(folder):
+    """The 2 kHz supply tone at the output divided by the 1 kHz gain, in uV."""
+    wave = read_wrdata(folder / "psr.txt")
+    source = fit_tones(wave, "vsrc", SIGNAL_HZ, *WINDOW, exponential=False)
+    output = fit_tones(wave, "vout", SIGNAL_HZ, *WINDOW, harmonics=2)
+    return [figure_line("gain_hi_db", gain_db(source, output, SIGNAL_HZ)),
+            figure_line("supply_in_uvpk", 1e6 * supply_tone_v(source, output, SIGNAL_HZ, SUPPLY_HZ))]
+
+
+STARTS = {"pd": 2e-6, "ramp10u": 11e-6, "ramp1m": 1001e-6}   # pd release or end of the supply ramp
+SETTLE_BAND = 0.1
+
+
+def _first_rise(wave, name, level):
+    """Time of the first sample at or above level, or a WaveformError if there is none."""
+    above = np.flatnonzero(wave.column(name) >= level)
+    if above.size == 0:
+        raise wave.fault(f"{name} never reaches {level:g} V")
+    return float(wave.time[above[0]])
+
+
+def startup(folder):
+    """Latest time for the OTA bias currents to stay within 10% of final, and the logic's start after rdy."""
+    lines = []
+    latest = 0.0
+    for run, start in STARTS.items():
+        wave = read_wrdata(folder / f"startup_{run}.txt")
+        tail = wave.span(wave.time[-1] - 5e-6, None)
+        for name in ("i1", "i2"):
+            current = wave.column(name)
+            final = float(np.mean(current[tail]))
+            if final <= 0:
+                raise wave.fault(f"{name} ends at {final:g} A, with no bias current")
+            outside = np.flatnonzero(np.abs(current - final) > SETTLE_BAND * final)
+            settled = float(wave.time[outside[-1]]) if outside.size else 0.0
+            late = max(settled - start, 0.0)
+            latest = max(latest, late)
+            lines.append(figure_line(f"t_up_{run}_{name}_us", 1e6 * late))
+            lines.append(figure_line(f"{name}_{run}_ua", 1e6 * final))
+        half = 0.5 * float(np.mean(wave.column("vsupply")[tail]))
+        ready = _first_rise(wave, "vrdy", half)
+        running = _first_rise(wave, "vrun", half)
+        lines.append(figure_line(f"rdy_{run}_us", 1e6 * (ready - start)))
+        lines.append(figure_line(f"run_after_rdy_{run}_us", 1e6 * (running - ready)))
+    lines.append(figure_line("t_up_us", 1e6 * latest))
+    return lines
+
+
+BENCHES = {"tone": tone, "modes": modes, "psr": psr, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m gemline.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        lines = BENCHES[argv[1]](Path(folder))
+    except WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
