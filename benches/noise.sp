@@ -28,9 +28,6 @@ vph2 ph2 0 0
 vph2b ph2b 0 {vdd}
 vsettle1 settle1 0 0
 vsettle2 settle2 0 0
-* the stage-2 path settles while stage 1 is measured, and the other way
-* round: two PR loops in one operating point defeat Newton together
-vsettle2b settle2b 0 {vdd}
 vrng rng 0 {vdd}
 
 * CHANNEL: ELECTRODES, STAGE 1, DEMODULATOR, LPF, STAGE-2 INPUT
@@ -60,12 +57,12 @@ ebn bn vcm1 back 0 -0.5
 iib2 ib2 vss 2u
 xdemodb vdd vss bp bn dpb dnb ph1 ph1b ph2 ph2b chop_out
 xlpfb dpb dnb lpb lnb vss lpf
-xstage2b vdd vss lpb lnb outpb outnb settle2b rng ib2 vcm2 stage2
+xstage2b vdd vss lpb lnb outpb outnb settle2 rng ib2 vcm2 stage2
 clpb outpb vss 2p
 clnb outnb vss 2p
-* OTA2 gate current against a PR of over 170 GOhm (fHP2 <= 5 Hz) leaves no
-* operating point that Newton reaches; 10 GOhm across each PR holds it and
-* moves the 1 kHz feedback across Cf2 (0.86 GOhm) by 0.4%
+* OTA2 gate current through a PR of over 170 GOhm (fHP2 <= 5 Hz) settles in
+* seconds; 10 GOhm across each PR brings that to 20 ms and moves the 1 kHz
+* feedback across Cf2 (0.86 GOhm) by 0.4%
 rhold2p xstage2b.gp outnb 10g noisy=0
 rhold2n xstage2b.gn outpb 10g noisy=0
 
@@ -91,14 +88,15 @@ xfb1f cm cm cfgp vcm1 vcm1 cfn settle1 vpr1f vdd vss vcm1 fb1
 .control
 set num_threads=1
 option sparse
-* the PR nodes carry only gate currents of pA to nA; a tighter vntol leaves
-* Newton in chatter there and ngspice falls back to an unsettled transient op
-option vntol=1e-4
+* The PR nodes carry only gate currents of pA to nA, and Newton does not
+* converge there at every corner; its fallback, a 10 us transient, leaves
+* gp and gn 100 mV off. Every operating point is therefore a 200 ms
+* transient, over ten times the slowest time constant (Cin1 with the PR,
+* the electrode capacitors with 10 MOhm).
+optran 0 0 0 50u 200m 0
 let fchop = 50e3
 
 op
-let vdd_v = v(vsrc)
-set vdd_v = "$&vdd_v"
 let temp_c = v(tk)
 let ron = (v(chpt)-v(cm))/10u
 set temp_c = "$&temp_c"
@@ -144,8 +142,6 @@ set electrode = "$&electrode"
 print all > noise_electrode_1k.txt
 
 * (3) DEMODULATOR, LPF AND STAGE 2 AT 1 KHZ, THROUGH THE STAGE-1 GAIN
-alter vsettle1 dc = $vdd_v
-alter vsettle2b dc = 0
 noise v(outpb,outnb) vback lin 1 1k 1k 1
 let stage2 = inoise_spectrum
 set stage2 = "$&stage2"

@@ -117,22 +117,22 @@ C {lab_pin.sym} 20 1030 0 0 {name=l65 lab=settle2b}
 C {lab_pin.sym} -20 1000 0 0 {name=l66 lab=settle2}
 C {lab_pin.sym} 20 970 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 20 1000 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MS1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MS1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l69 lab=gp}
 C {lab_pin.sym} 180 800 0 0 {name=l70 lab=settle2}
 C {lab_pin.sym} 220 830 0 0 {name=l71 lab=on}
 C {lab_pin.sym} 220 800 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MS1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MS1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1030 0 0 {name=l73 lab=gp}
 C {lab_pin.sym} 180 1000 0 0 {name=l74 lab=settle2b}
 C {lab_pin.sym} 220 970 0 0 {name=l75 lab=on}
 C {lab_pin.sym} 220 1000 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l77 lab=gn}
 C {lab_pin.sym} 380 800 0 0 {name=l78 lab=settle2}
 C {lab_pin.sym} 420 830 0 0 {name=l79 lab=op}
 C {lab_pin.sym} 420 800 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MS2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MS2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1030 0 0 {name=l81 lab=gn}
 C {lab_pin.sym} 380 1000 0 0 {name=l82 lab=settle2b}
 C {lab_pin.sym} 420 970 0 0 {name=l83 lab=op}

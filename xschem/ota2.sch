@@ -24,13 +24,13 @@ C {lab_pin.sym} 220 30 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=ib2}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
-T {pair 80u x 1u: its 1/f at 1 kHz referred through G1 stays near 1.5 nV/rtHz} 400 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M1 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pair 20u x 1u: its 1/f at 1 kHz and its gate-current shot noise into the 2 pF input balance near this area} 400 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l9 lab=d1}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=gp}
 C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l13 lab=d2}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=gn}
 C {lab_pin.sym} 620 -30 0 0 {name=l15 lab=tail}

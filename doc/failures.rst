@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the channel, with its cause and the fix that
+followed. Figures come from schematic simulations at the typical corner unless stated.
+
+OTA1 open-loop gain short of 80 dB
+----------------------------------
+
+The first OTA1 had NMOS loads, an NMOS common-source second stage and its CMFB on the
+first-stage loads. It gave 62 dB. The sg13_lv NMOS has a low output resistance even at long
+L (gm/gds near 30 at 50 uA with L = 8 um), so each stage gave about 30 dB. Cascoded loads and a
+PMOS second stage reached 79 dB, but that version latched (next entry). The present OTA1 gives
+71 dB (pm bench, A0 printed as ota1_a0_db). The 80 dB of the architecture's budget is not met;
+the gain rows absorb the loss in the trim of Cf1.
+
+OTA1 latched with its outputs at the supply
+-------------------------------------------
+
+With the cascoded version, the operating point and the first transients settled with gp, gn
+and both outputs near 1.15 V. The input common mode equals the output common mode through the
+pseudo-resistors and the settle path. Once it rises above about 0.75 V the PMOS tail runs out of
+headroom, the pair starves, the NMOS loads pull the first-stage outputs low and the PMOS second
+stage drives the outputs high. A CMFB that can only sink from the first stage cannot get out of
+this state. A bleed current into the first-stage outputs lost to the loads' leakage, a clamp
+device from the tail was starved with the tail, and a detector on the sensed common mode made a
+second equilibrium at 0.86 V.
+
+Fix: the first-stage loads are a diode for the common mode only (two 1 MOhm rppd from the
+drains to the load gates), the second stage is NMOS, the CMFB drives the second-stage PMOS
+sources, and 1 uA pull-downs hold the outputs low once the CMFB cuts those sources. With the
+pair starved the outputs now fall by construction.
+
+Common-mode loop oscillated rail to rail
+----------------------------------------
+
+With the CMFB on the first-stage loads the common-mode loop had a feedback factor of 1 and a
+transconductance ten times the error amplifier's, over the Miller capacitor. It crossed near
+30 MHz, above the pole of the load gates, and oscillated. Fix: the CMFB acts on the output stage,
+its pair is degenerated (100 kOhm in OTA1, 200 kOhm in OTA2), and 20 um x 20 um MIM capacitors
+across the sense resistors add a lead. cm1 is 61.5 deg and cm2 69.6 deg at tt (pm bench).
+
+fb1 pseudo-resistors set fHP1 near 30 kHz
+-----------------------------------------
+
+With 0.15 um x 1.5 um pseudo-resistors and a 1.5 um x 1.5 um replica at 10 nA, each
+pseudo-resistor was about 50 MOhm and the stage-1 high-pass sat near 30 kHz, close to the
+carrier. Stage 1 lost 2.4 dB. Fix: 4 um long pseudo-resistors against a 2 um x 0.5 um replica
+(W/L ratio 107), about 0.56 GOhm and fHP1 near 3 kHz.
+
+Settle loops with 12 to 25 deg of margin
+----------------------------------------
+
+S1 and S2 closed through 300 kOhm and 200 kOhm of rppd as planned. The feedback factor then has
+a pole near 40 kHz (R with Cin1 and Cp) and a zero near 5 MHz (R with Cf1). Both OTAs crossed
+0 dB between the two, at 1 to 2 MHz, with 12 to 25 deg of margin (pm bench, all corners), and a
+step rang for four cycles. Raising the resistor far enough (about 15 MOhm) would have made the
+common mode of gp settle in 150 us instead of the 40 us of settle1.
+
+Fix in fb1: a T-network (300 kOhm, 300 kOhm, and a 4.5 kOhm shunt switched to vcm1) gives
+15.6 MOhm of transfer resistance, which puts the Cf1 zero near 130 kHz, below the crossover,
+while gp sees about 306 kOhm to vcm1, so its common mode settles in a few microseconds and the
+input common mode is held at vcm1 whatever the start. fb1 gains the port vcm1 for it. Fix in fb2:
+S2 is a plain switch across Cf2, since OTA2 is stable as a follower. OTA1 settle margin is now
+99 deg and OTA2's 67 deg at fast (pm bench).
+
+fb2 input held by switch leakage
+--------------------------------
+
+In the high range the nine idle Cf2 units were grounded, so the open range switch saw the whole
+input common mode across it. Its leakage was larger than the current of the pseudo-resistors,
+and OTA2's input sat 0.1 V away from its output. Fix: the idle units are shorted to the output
+instead, so no open switch on gp sees a DC drop.
