@@ -47,7 +47,7 @@ tran 0.2u 2.4m 0 0.2u
 let vout = v(outp)-v(outn)
 let vsrc = v(sp)-v(sn)
 let psup = -v(vsrc)*i(vsup)
-meas tran run_at when v(xdut.run)={vdd/2} rise=1
+meas tran run_at when v(xdut.run)=0.5 rise=1
 linearize vout vsrc psup
 wrdata modes.txt vout vsrc psup
 rusage totiter

@@ -45,7 +45,7 @@ set wr_vecnames
 tran 0.2u 1.2m 0 0.2u
 let vout = v(outp)-v(outn)
 let vsrc = v(sp)-v(sn)
-meas tran run_at when v(xdut.run)={vdd/2} rise=1
+meas tran run_at when v(xdut.run)=0.5 rise=1
 linearize vout vsrc
 wrdata psr.txt vout vsrc
 rusage totiter

@@ -5,7 +5,7 @@ GEMLINE-CHOPPER start-up bench: bias with its OTA loads after a pd release and t
 .include spice/chop_ctrl.spice
 
 .param fchop=50k
-.param tramp=10u pdhigh=1
+.param tramp=10u pdhigh=1 tstop=120u
 * pd release at 2 us with a steady supply; ramps start at 1 us with pd held low
 .param tpd={2u*pdhigh}
 
@@ -36,36 +36,21 @@ cl4 o2n vss 2p
 cw1 chp vss 10p
 cw2 chn vss 10p
 
+.tran 0.1u {tstop} 0 0.2u
 .control
 set wr_singlescale
 set wr_vecnames
-foreach case 1 2 3
-  set run = pd
-  if $case = 2
-    set run = ramp10u
-    alterparam pdhigh=0
-  end
-  if $case = 3
-    set run = ramp1m
-    alterparam tramp=1m
-  end
-  reset
-  if $case = 3
-    tran 0.1u 1.1m 0 0.5u
-  else
-    tran 0.1u 120u 0 0.1u
-  end
-  let i1 = i(vi1)
-  let i2 = i(vi2)
-  let vrdy = v(rdy)
-  let vrun = v(run)
-  let vs1 = v(settle1)
-  let vs2 = v(settle2)
-  let vsupply = v(vdd)
-  linearize i1 i2 vrdy vrun vs1 vs2 vsupply
-  wrdata startup_$run.txt i1 i2 vrdy vrun vs1 vs2 vsupply
-  rusage cputime
-  destroy all
-end
+run
+let i1 = i(vi1)
+let i2 = i(vi2)
+let vrdy = v(rdy)
+let vrun = v(run)
+let vs1 = v(settle1)
+let vs2 = v(settle2)
+let vsupply = v(vdd)
+linearize i1 i2 vrdy vrun vs1 vs2 vsupply
+wrdata startup.txt i1 i2 vrdy vrun vs1 vs2 vsupply
+rusage totiter
+rusage cputime
 .endc
 .end

@@ -1,4 +1,4 @@
-GEMLINE-CHOPPER tone bench: gain in both ranges, electrode DC tolerance, low-range THD
+GEMLINE-CHOPPER tone bench: one case of gain, electrode DC tolerance or low-range THD
 .include build/xschem/core.spice
 .include build/xschem/fb1.spice
 .include build/xschem/chop_out.spice
@@ -44,33 +44,18 @@ xdut vdd vss inp inn outp outn clk pd range_hi channel
 clp outp vss 2p
 cln outn vss 2p
 
-.options method=gear reltol=1e-4
+.tran 0.2u 1.2m 0 0.2u
 .control
 set wr_singlescale
 set wr_vecnames
-let runs = 0
-foreach case 1 2 3
-  set run = hi
-  if $case = 2
-    set run = dc
-    alterparam vdc=50m
-  end
-  if $case = 3
-    set run = lo
-    alterparam vdc=0
-    alterparam amp=2m
-    alterparam rhi=0
-  end
-  reset
-  tran 0.2u 1.2m 0 0.2u
-  let vout = v(outp)-v(outn)
-  let vsrc = v(sp0)-v(sn)
-  let vpin = v(inp)-v(inn)
-  linearize vout vsrc vpin
-  wrdata tone_$run.txt vout vsrc vpin
-  rusage totiter
-  rusage cputime
-  destroy all
-end
+run
+let vout = v(outp)-v(outn)
+let vsrc = v(sp0)-v(sn)
+let vpin = v(inp)-v(inn)
+meas tran run_at when v(xdut.run)=0.5 rise=1
+linearize vout vsrc vpin
+wrdata tone.txt vout vsrc vpin
+rusage totiter
+rusage cputime
 .endc
 .end

@@ -51,19 +51,19 @@ C {lab_pin.sym} 360 190 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 360 160 0 0 {name=l24 lab=vss}
 T {sinks off} 400 140 0 0 0.2 0.2 {}
 T {CORE} -60 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M1 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M1 l=8u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l25 lab=n1}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=nb}
 C {lab_pin.sym} 20 430 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l28 lab=vss}
-T {unit, 2u fingers as legs A B} 60 380 0 0 0.2 0.2 {}
+T {unit W/L 1, 2u fingers} 60 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 400 0 0 {name=M1C l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 370 0 0 {name=l29 lab=nb}
 C {lab_pin.sym} 320 400 0 0 {name=l30 lab=vc}
 C {lab_pin.sym} 360 430 0 0 {name=l31 lab=n1}
 C {lab_pin.sym} 360 400 0 0 {name=l32 lab=vss}
 T {cascode, Vds as leg A} 400 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 400 0 0 {name=M2 l=4u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 400 0 0 {name=M2 l=8u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 370 0 0 {name=l33 lab=n2}
 C {lab_pin.sym} 660 400 0 0 {name=l34 lab=nb}
 C {lab_pin.sym} 700 430 0 0 {name=l35 lab=ns}
@@ -75,358 +75,366 @@ C {lab_pin.sym} 1000 400 0 0 {name=l38 lab=vc}
 C {lab_pin.sym} 1040 430 0 0 {name=l39 lab=n2}
 C {lab_pin.sym} 1040 400 0 0 {name=l40 lab=vss}
 T {cascode, supply rejection} 1080 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=M3 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=M3 l=8u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 590 0 0 {name=l41 lab=pb}
 C {lab_pin.sym} -20 560 0 0 {name=l42 lab=pb}
 C {lab_pin.sym} 20 530 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 20 560 0 0 {name=l44 lab=vdd}
 T {mirror 1:1, 1 uA} 60 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 560 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 560 0 0 {name=M4 l=8u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 590 0 0 {name=l45 lab=nb}
 C {lab_pin.sym} 320 560 0 0 {name=l46 lab=pb}
 C {lab_pin.sym} 360 530 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 360 560 0 0 {name=l48 lab=vdd}
 T {mirror 1:1} 400 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 680 560 0 0 {name=R1 w=0.5e-6 l=22.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 560 0 0 {name=R1 w=1e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 530 0 0 {name=l49 lab=ns}
 C {lab_pin.sym} 680 590 0 0 {name=l50 lab=r1}
-T {5 units 58k, 1 uA} 720 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1020 560 0 0 {name=R2 w=0.5e-6 l=22.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {8 units 58k, 1 uA} 720 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 560 0 0 {name=R2 w=1e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 530 0 0 {name=l51 lab=r1}
 C {lab_pin.sym} 1020 590 0 0 {name=l52 lab=r2}
-T {5 units 58k, 1 uA} 1060 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=R3 w=0.5e-6 l=22.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {8 units 58k, 1 uA} 1060 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=R3 w=1e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 690 0 0 {name=l53 lab=r2}
 C {lab_pin.sym} 0 750 0 0 {name=l54 lab=r3}
-T {5 units 58k, 1 uA} 40 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 340 720 0 0 {name=R4 w=0.5e-6 l=22.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {8 units 58k, 1 uA} 40 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 720 0 0 {name=R4 w=1e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 690 0 0 {name=l55 lab=r3}
 C {lab_pin.sym} 340 750 0 0 {name=l56 lab=r4}
-T {5 units 58k, 1 uA} 380 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 680 720 0 0 {name=R5 w=0.5e-6 l=22.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {8 units 58k, 1 uA} 380 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 720 0 0 {name=R5 w=1e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 690 0 0 {name=l57 lab=r4}
-C {lab_pin.sym} 680 750 0 0 {name=l58 lab=vss}
-T {5 units 58k, 1 uA} 720 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 750 0 0 {name=l58 lab=r5}
+T {8 units 58k, 1 uA} 720 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 720 0 0 {name=R6 w=1e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 690 0 0 {name=l59 lab=r5}
+C {lab_pin.sym} 1020 750 0 0 {name=l60 lab=r6}
+T {8 units 58k, 1 uA} 1060 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=R7 w=1e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 850 0 0 {name=l61 lab=r6}
+C {lab_pin.sym} 0 910 0 0 {name=l62 lab=r7}
+T {8 units 58k, 1 uA} 40 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 880 0 0 {name=R8 w=1e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 850 0 0 {name=l63 lab=r7}
+C {lab_pin.sym} 340 910 0 0 {name=l64 lab=vss}
+T {8 units 58k, 1 uA} 380 860 0 0 0.2 0.2 {}
 T {START-UP} -60 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MT1 l=50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 0 {name=l59 lab=x}
-C {lab_pin.sym} -20 1000 0 0 {name=l60 lab=pd}
-C {lab_pin.sym} 20 970 0 0 {name=l61 lab=s1}
-C {lab_pin.sym} 20 1000 0 0 {name=l62 lab=vdd}
+C {lab_pin.sym} 20 1030 0 0 {name=l65 lab=x}
+C {lab_pin.sym} -20 1000 0 0 {name=l66 lab=pd}
+C {lab_pin.sym} 20 970 0 0 {name=l67 lab=s1}
+C {lab_pin.sym} 20 1000 0 0 {name=l68 lab=vdd}
 T {trickle 40 nA, restart} 60 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 1000 0 0 {name=MT2 l=50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 1030 0 0 {name=l63 lab=s1}
-C {lab_pin.sym} 320 1000 0 0 {name=l64 lab=pd}
-C {lab_pin.sym} 360 970 0 0 {name=l65 lab=s2}
-C {lab_pin.sym} 360 1000 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} 360 1030 0 0 {name=l69 lab=s1}
+C {lab_pin.sym} 320 1000 0 0 {name=l70 lab=pd}
+C {lab_pin.sym} 360 970 0 0 {name=l71 lab=s2}
+C {lab_pin.sym} 360 1000 0 0 {name=l72 lab=vdd}
 T {trickle 40 nA, restart} 400 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 1000 0 0 {name=MT3 l=50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 1030 0 0 {name=l67 lab=s2}
-C {lab_pin.sym} 660 1000 0 0 {name=l68 lab=pd}
-C {lab_pin.sym} 700 970 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 700 1000 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} 700 1030 0 0 {name=l73 lab=s2}
+C {lab_pin.sym} 660 1000 0 0 {name=l74 lab=pd}
+C {lab_pin.sym} 700 970 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 700 1000 0 0 {name=l76 lab=vdd}
 T {trickle 40 nA, restart} 740 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 1000 0 0 {name=CX model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 970 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 1020 1030 0 0 {name=l72 lab=x}
+C {lab_pin.sym} 1020 970 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 1020 1030 0 0 {name=l78 lab=x}
 T {ramp lifts x, 0.2 pF} 1060 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=MSENSE l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1130 0 0 {name=l73 lab=x}
-C {lab_pin.sym} -20 1160 0 0 {name=l74 lab=nb}
-C {lab_pin.sym} 20 1190 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 20 1160 0 0 {name=l76 lab=vss}
-T {core copy 1:4 clears x} 60 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=MSENSE l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1130 0 0 {name=l79 lab=x}
+C {lab_pin.sym} -20 1160 0 0 {name=l80 lab=nb}
+C {lab_pin.sym} 20 1190 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 20 1160 0 0 {name=l82 lab=vss}
+T {core copy 1:1 clears x} 60 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 1160 0 0 {name=MPRE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 1190 0 0 {name=l77 lab=x}
-C {lab_pin.sym} 320 1160 0 0 {name=l78 lab=pdb}
-C {lab_pin.sym} 360 1130 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 360 1160 0 0 {name=l80 lab=vdd}
+C {lab_pin.sym} 360 1190 0 0 {name=l83 lab=x}
+C {lab_pin.sym} 320 1160 0 0 {name=l84 lab=pdb}
+C {lab_pin.sym} 360 1130 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 360 1160 0 0 {name=l86 lab=vdd}
 T {x high in pd} 400 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 1160 0 0 {name=MKICK l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 1130 0 0 {name=l81 lab=pb}
-C {lab_pin.sym} 660 1160 0 0 {name=l82 lab=x}
-C {lab_pin.sym} 700 1190 0 0 {name=l83 lab=ks}
-C {lab_pin.sym} 700 1160 0 0 {name=l84 lab=vss}
-T {kick, few uA at most} 740 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1160 0 0 {name=MKICK l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1130 0 0 {name=l87 lab=pb}
+C {lab_pin.sym} 660 1160 0 0 {name=l88 lab=x}
+C {lab_pin.sym} 700 1190 0 0 {name=l89 lab=ks}
+C {lab_pin.sym} 700 1160 0 0 {name=l90 lab=vss}
+T {kick, 1 uA at most} 740 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1160 0 0 {name=MHOLD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 1130 0 0 {name=l85 lab=pr}
-C {lab_pin.sym} 1000 1160 0 0 {name=l86 lab=x}
-C {lab_pin.sym} 1040 1190 0 0 {name=l87 lab=ks}
-C {lab_pin.sym} 1040 1160 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 1040 1130 0 0 {name=l91 lab=pr}
+C {lab_pin.sym} 1000 1160 0 0 {name=l92 lab=x}
+C {lab_pin.sym} 1040 1190 0 0 {name=l93 lab=ks}
+C {lab_pin.sym} 1040 1160 0 0 {name=l94 lab=vss}
 T {rdy low while x high} 1080 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 0 {name=l89 lab=ks}
-C {lab_pin.sym} -20 1320 0 0 {name=l90 lab=pdb}
-C {lab_pin.sym} 20 1350 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 20 1320 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 20 1290 0 0 {name=l95 lab=ks}
+C {lab_pin.sym} -20 1320 0 0 {name=l96 lab=pdb}
+C {lab_pin.sym} 20 1350 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 20 1320 0 0 {name=l98 lab=vss}
 T {kick off in pd} 60 1300 0 0 0.2 0.2 {}
 T {CASCODE BIAS AND OUTPUTS} -60 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M5 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 0 {name=l93 lab=vc}
-C {lab_pin.sym} -20 1500 0 0 {name=l94 lab=pb}
-C {lab_pin.sym} 20 1470 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 20 1500 0 0 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M5 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=l99 lab=vc}
+C {lab_pin.sym} -20 1500 0 0 {name=l100 lab=pb}
+C {lab_pin.sym} 20 1470 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 20 1500 0 0 {name=l102 lab=vdd}
 T {mirror 1:0.5} 60 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 1500 0 0 {name=MVC l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 1470 0 0 {name=l97 lab=vc}
-C {lab_pin.sym} 320 1500 0 0 {name=l98 lab=vc}
-C {lab_pin.sym} 360 1530 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 360 1500 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 360 1470 0 0 {name=l103 lab=vc}
+C {lab_pin.sym} 320 1500 0 0 {name=l104 lab=vc}
+C {lab_pin.sym} 360 1530 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} 360 1500 0 0 {name=l106 lab=vss}
 T {vc = Vgs + 0.25 V} 400 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 1500 0 0 {name=M6 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 1530 0 0 {name=l101 lab=nr}
-C {lab_pin.sym} 660 1500 0 0 {name=l102 lab=pb}
-C {lab_pin.sym} 700 1470 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 700 1500 0 0 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1500 0 0 {name=M6 l=8u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 1530 0 0 {name=l107 lab=nr}
+C {lab_pin.sym} 660 1500 0 0 {name=l108 lab=pb}
+C {lab_pin.sym} 700 1470 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 700 1500 0 0 {name=l110 lab=vdd}
 T {mirror 1:1} 740 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1500 0 0 {name=MRC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 1470 0 0 {name=l105 lab=nr}
-C {lab_pin.sym} 1000 1500 0 0 {name=l106 lab=vc}
-C {lab_pin.sym} 1040 1530 0 0 {name=l107 lab=dr}
-C {lab_pin.sym} 1040 1500 0 0 {name=l108 lab=vss}
+C {lab_pin.sym} 1040 1470 0 0 {name=l111 lab=nr}
+C {lab_pin.sym} 1000 1500 0 0 {name=l112 lab=vc}
+C {lab_pin.sym} 1040 1530 0 0 {name=l113 lab=dr}
+C {lab_pin.sym} 1040 1500 0 0 {name=l114 lab=vss}
 T {cascode as MC1} 1080 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=MR l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1630 0 0 {name=l109 lab=dr}
-C {lab_pin.sym} -20 1660 0 0 {name=l110 lab=nr}
-C {lab_pin.sym} 20 1690 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 20 1660 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 20 1630 0 0 {name=l115 lab=dr}
+C {lab_pin.sym} -20 1660 0 0 {name=l116 lab=nr}
+C {lab_pin.sym} 20 1690 0 0 {name=l117 lab=vss}
+C {lab_pin.sym} 20 1660 0 0 {name=l118 lab=vss}
 T {output reference, 1 uA} 60 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 1660 0 0 {name=MO1 l=4u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 1630 0 0 {name=l113 lab=d1}
-C {lab_pin.sym} 320 1660 0 0 {name=l114 lab=nr}
-C {lab_pin.sym} 360 1690 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 360 1660 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} 360 1630 0 0 {name=l119 lab=d1}
+C {lab_pin.sym} 320 1660 0 0 {name=l120 lab=nr}
+C {lab_pin.sym} 360 1690 0 0 {name=l121 lab=vss}
+C {lab_pin.sym} 360 1660 0 0 {name=l122 lab=vss}
 T {mirror 1:5, 5 uA} 400 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1660 0 0 {name=MC1 l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 1630 0 0 {name=l117 lab=ib1}
-C {lab_pin.sym} 660 1660 0 0 {name=l118 lab=vc}
-C {lab_pin.sym} 700 1690 0 0 {name=l119 lab=d1}
-C {lab_pin.sym} 700 1660 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 700 1630 0 0 {name=l123 lab=ib1}
+C {lab_pin.sym} 660 1660 0 0 {name=l124 lab=vc}
+C {lab_pin.sym} 700 1690 0 0 {name=l125 lab=d1}
+C {lab_pin.sym} 700 1660 0 0 {name=l126 lab=vss}
 T {cascode, flat from 0.4 V} 740 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1660 0 0 {name=MO2 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 1630 0 0 {name=l121 lab=d2}
-C {lab_pin.sym} 1000 1660 0 0 {name=l122 lab=nr}
-C {lab_pin.sym} 1040 1690 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 1040 1660 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 1040 1630 0 0 {name=l127 lab=d2}
+C {lab_pin.sym} 1000 1660 0 0 {name=l128 lab=nr}
+C {lab_pin.sym} 1040 1690 0 0 {name=l129 lab=vss}
+C {lab_pin.sym} 1040 1660 0 0 {name=l130 lab=vss}
 T {mirror 1:2, 2 uA} 1080 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MC2 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 0 {name=l125 lab=ib2}
-C {lab_pin.sym} -20 1820 0 0 {name=l126 lab=vc}
-C {lab_pin.sym} 20 1850 0 0 {name=l127 lab=d2}
-C {lab_pin.sym} 20 1820 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 20 1790 0 0 {name=l131 lab=ib2}
+C {lab_pin.sym} -20 1820 0 0 {name=l132 lab=vc}
+C {lab_pin.sym} 20 1850 0 0 {name=l133 lab=d2}
+C {lab_pin.sym} 20 1820 0 0 {name=l134 lab=vss}
 T {cascode, flat from 0.4 V} 60 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 340 1820 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 340 1790 0 0 {name=l129 lab=ib1}
-C {lab_pin.sym} 340 1850 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} 340 1790 0 0 {name=l135 lab=ib1}
+C {lab_pin.sym} 340 1850 0 0 {name=l136 lab=vss}
 T {route to OTA1} 380 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 680 1820 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 680 1790 0 0 {name=l131 lab=ib2}
-C {lab_pin.sym} 680 1850 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 680 1790 0 0 {name=l137 lab=ib2}
+C {lab_pin.sym} 680 1850 0 0 {name=l138 lab=vss}
 T {route to OTA2} 720 1800 0 0 0.2 0.2 {}
 T {COMMON-MODE DIVIDER} -60 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MSW l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2130 0 0 {name=l133 lab=top}
-C {lab_pin.sym} -20 2100 0 0 {name=l134 lab=pd}
-C {lab_pin.sym} 20 2070 0 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 20 2100 0 0 {name=l136 lab=vdd}
+C {lab_pin.sym} 20 2130 0 0 {name=l139 lab=top}
+C {lab_pin.sym} -20 2100 0 0 {name=l140 lab=pd}
+C {lab_pin.sym} 20 2070 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} 20 2100 0 0 {name=l142 lab=vdd}
 T {switch, Ron 0.3% of R} 60 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 2100 0 0 {name=RD12 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 2070 0 0 {name=l137 lab=top}
-C {lab_pin.sym} 340 2130 0 0 {name=l138 lab=t11}
+C {lab_pin.sym} 340 2070 0 0 {name=l143 lab=top}
+C {lab_pin.sym} 340 2130 0 0 {name=l144 lab=t11}
 T {unit 100k, 1 uA} 380 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 680 2100 0 0 {name=RD11 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 2070 0 0 {name=l139 lab=t11}
-C {lab_pin.sym} 680 2130 0 0 {name=l140 lab=t10}
+C {lab_pin.sym} 680 2070 0 0 {name=l145 lab=t11}
+C {lab_pin.sym} 680 2130 0 0 {name=l146 lab=t10}
 T {unit 100k, 1 uA} 720 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1020 2100 0 0 {name=RD10 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 2070 0 0 {name=l141 lab=t10}
-C {lab_pin.sym} 1020 2130 0 0 {name=l142 lab=t9}
+C {lab_pin.sym} 1020 2070 0 0 {name=l147 lab=t10}
+C {lab_pin.sym} 1020 2130 0 0 {name=l148 lab=t9}
 T {unit 100k, 1 uA} 1060 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2260 0 0 {name=RD9 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2230 0 0 {name=l143 lab=t9}
-C {lab_pin.sym} 0 2290 0 0 {name=l144 lab=t8}
+C {lab_pin.sym} 0 2230 0 0 {name=l149 lab=t9}
+C {lab_pin.sym} 0 2290 0 0 {name=l150 lab=t8}
 T {unit 100k, 1 uA} 40 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 2260 0 0 {name=RD8 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 2230 0 0 {name=l145 lab=t8}
-C {lab_pin.sym} 340 2290 0 0 {name=l146 lab=t7}
+C {lab_pin.sym} 340 2230 0 0 {name=l151 lab=t8}
+C {lab_pin.sym} 340 2290 0 0 {name=l152 lab=t7}
 T {unit 100k, 1 uA} 380 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 680 2260 0 0 {name=RD7 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 2230 0 0 {name=l147 lab=t7}
-C {lab_pin.sym} 680 2290 0 0 {name=l148 lab=vcm2}
+C {lab_pin.sym} 680 2230 0 0 {name=l153 lab=t7}
+C {lab_pin.sym} 680 2290 0 0 {name=l154 lab=vcm2}
 T {unit 100k, 1 uA} 720 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1020 2260 0 0 {name=RD6 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 2230 0 0 {name=l149 lab=vcm2}
-C {lab_pin.sym} 1020 2290 0 0 {name=l150 lab=vcm1}
+C {lab_pin.sym} 1020 2230 0 0 {name=l155 lab=vcm2}
+C {lab_pin.sym} 1020 2290 0 0 {name=l156 lab=vcm1}
 T {unit 100k, 1 uA} 1060 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2420 0 0 {name=RD5 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2390 0 0 {name=l151 lab=vcm1}
-C {lab_pin.sym} 0 2450 0 0 {name=l152 lab=t4}
+C {lab_pin.sym} 0 2390 0 0 {name=l157 lab=vcm1}
+C {lab_pin.sym} 0 2450 0 0 {name=l158 lab=t4}
 T {unit 100k, 1 uA} 40 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 2420 0 0 {name=RD4 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 2390 0 0 {name=l153 lab=t4}
-C {lab_pin.sym} 340 2450 0 0 {name=l154 lab=t3}
+C {lab_pin.sym} 340 2390 0 0 {name=l159 lab=t4}
+C {lab_pin.sym} 340 2450 0 0 {name=l160 lab=t3}
 T {unit 100k, 1 uA} 380 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 680 2420 0 0 {name=RD3 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 2390 0 0 {name=l155 lab=t3}
-C {lab_pin.sym} 680 2450 0 0 {name=l156 lab=t2}
+C {lab_pin.sym} 680 2390 0 0 {name=l161 lab=t3}
+C {lab_pin.sym} 680 2450 0 0 {name=l162 lab=t2}
 T {unit 100k, 1 uA} 720 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1020 2420 0 0 {name=RD2 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 2390 0 0 {name=l157 lab=t2}
-C {lab_pin.sym} 1020 2450 0 0 {name=l158 lab=t1}
+C {lab_pin.sym} 1020 2390 0 0 {name=l163 lab=t2}
+C {lab_pin.sym} 1020 2450 0 0 {name=l164 lab=t1}
 T {unit 100k, 1 uA} 1060 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2580 0 0 {name=RD1 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2550 0 0 {name=l159 lab=t1}
-C {lab_pin.sym} 0 2610 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 0 2550 0 0 {name=l165 lab=t1}
+C {lab_pin.sym} 0 2610 0 0 {name=l166 lab=vss}
 T {unit 100k, 1 uA} 40 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 340 2580 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 340 2550 0 0 {name=l161 lab=vcm1}
-C {lab_pin.sym} 340 2610 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 340 2550 0 0 {name=l167 lab=vcm1}
+C {lab_pin.sym} 340 2610 0 0 {name=l168 lab=vss}
 T {route to core} 380 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 680 2580 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 680 2550 0 0 {name=l163 lab=vcm2}
-C {lab_pin.sym} 680 2610 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 680 2550 0 0 {name=l169 lab=vcm2}
+C {lab_pin.sym} 680 2610 0 0 {name=l170 lab=vss}
 T {route to OTA2} 720 2560 0 0 0.2 0.2 {}
 T {PSEUDO-RESISTOR REPLICA} -60 2690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MQ1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2770 0 0 {name=l165 lab=vpr1}
-C {lab_pin.sym} -20 2800 0 0 {name=l166 lab=nr}
-C {lab_pin.sym} 20 2830 0 0 {name=l167 lab=q1}
-C {lab_pin.sym} 20 2800 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 20 2770 0 0 {name=l171 lab=vpr1}
+C {lab_pin.sym} -20 2800 0 0 {name=l172 lab=nr}
+C {lab_pin.sym} 20 2830 0 0 {name=l173 lab=q1}
+C {lab_pin.sym} 20 2800 0 0 {name=l174 lab=vss}
 T {stack 1:100, 10 nA} 60 2780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 2800 0 0 {name=MQ2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 2770 0 0 {name=l169 lab=q1}
-C {lab_pin.sym} 320 2800 0 0 {name=l170 lab=nr}
-C {lab_pin.sym} 360 2830 0 0 {name=l171 lab=q2}
-C {lab_pin.sym} 360 2800 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 360 2770 0 0 {name=l175 lab=q1}
+C {lab_pin.sym} 320 2800 0 0 {name=l176 lab=nr}
+C {lab_pin.sym} 360 2830 0 0 {name=l177 lab=q2}
+C {lab_pin.sym} 360 2800 0 0 {name=l178 lab=vss}
 T {stack 1:100, 10 nA} 400 2780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 2800 0 0 {name=MQ3 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 2770 0 0 {name=l173 lab=q2}
-C {lab_pin.sym} 660 2800 0 0 {name=l174 lab=nr}
-C {lab_pin.sym} 700 2830 0 0 {name=l175 lab=q3}
-C {lab_pin.sym} 700 2800 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 700 2770 0 0 {name=l179 lab=q2}
+C {lab_pin.sym} 660 2800 0 0 {name=l180 lab=nr}
+C {lab_pin.sym} 700 2830 0 0 {name=l181 lab=q3}
+C {lab_pin.sym} 700 2800 0 0 {name=l182 lab=vss}
 T {stack 1:100, 10 nA} 740 2780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 2800 0 0 {name=MQ4 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 2770 0 0 {name=l177 lab=q3}
-C {lab_pin.sym} 1000 2800 0 0 {name=l178 lab=nr}
-C {lab_pin.sym} 1040 2830 0 0 {name=l179 lab=q4}
-C {lab_pin.sym} 1040 2800 0 0 {name=l180 lab=vss}
+C {lab_pin.sym} 1040 2770 0 0 {name=l183 lab=q3}
+C {lab_pin.sym} 1000 2800 0 0 {name=l184 lab=nr}
+C {lab_pin.sym} 1040 2830 0 0 {name=l185 lab=q4}
+C {lab_pin.sym} 1040 2800 0 0 {name=l186 lab=vss}
 T {stack 1:100, 10 nA} 1080 2780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2960 0 0 {name=MQ5 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2930 0 0 {name=l181 lab=q4}
-C {lab_pin.sym} -20 2960 0 0 {name=l182 lab=nr}
-C {lab_pin.sym} 20 2990 0 0 {name=l183 lab=q5}
-C {lab_pin.sym} 20 2960 0 0 {name=l184 lab=vss}
+C {lab_pin.sym} 20 2930 0 0 {name=l187 lab=q4}
+C {lab_pin.sym} -20 2960 0 0 {name=l188 lab=nr}
+C {lab_pin.sym} 20 2990 0 0 {name=l189 lab=q5}
+C {lab_pin.sym} 20 2960 0 0 {name=l190 lab=vss}
 T {stack 1:100, 10 nA} 60 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 2960 0 0 {name=MQ6 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 2930 0 0 {name=l185 lab=q5}
-C {lab_pin.sym} 320 2960 0 0 {name=l186 lab=nr}
-C {lab_pin.sym} 360 2990 0 0 {name=l187 lab=vss}
-C {lab_pin.sym} 360 2960 0 0 {name=l188 lab=vss}
+C {lab_pin.sym} 360 2930 0 0 {name=l191 lab=q5}
+C {lab_pin.sym} 320 2960 0 0 {name=l192 lab=nr}
+C {lab_pin.sym} 360 2990 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 360 2960 0 0 {name=l194 lab=vss}
 T {stack 1:100, 10 nA} 400 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 2960 0 0 {name=MREP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 2990 0 0 {name=l189 lab=vpr1}
-C {lab_pin.sym} 660 2960 0 0 {name=l190 lab=vpr1}
-C {lab_pin.sym} 700 2930 0 0 {name=l191 lab=vcm1}
-C {lab_pin.sym} 700 2960 0 0 {name=l192 lab=vcm1}
+C {lab_pin.sym} 700 2990 0 0 {name=l195 lab=vpr1}
+C {lab_pin.sym} 660 2960 0 0 {name=l196 lab=vpr1}
+C {lab_pin.sym} 700 2930 0 0 {name=l197 lab=vcm1}
+C {lab_pin.sym} 700 2960 0 0 {name=l198 lab=vcm1}
 T {PR replica, body at source} 740 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 2960 0 0 {name=CPR model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 2930 0 0 {name=l193 lab=vpr1}
-C {lab_pin.sym} 1020 2990 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} 1020 2930 0 0 {name=l199 lab=vpr1}
+C {lab_pin.sym} 1020 2990 0 0 {name=l200 lab=vss}
 T {holds vpr1, 0.2 pF} 1060 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3120 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 3090 0 0 {name=l195 lab=vpr1}
-C {lab_pin.sym} 0 3150 0 0 {name=l196 lab=vss}
+C {lab_pin.sym} 0 3090 0 0 {name=l201 lab=vpr1}
+C {lab_pin.sym} 0 3150 0 0 {name=l202 lab=vss}
 T {route to fb1} 40 3100 0 0 0.2 0.2 {}
 T {READY} -60 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MA l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3270 0 0 {name=l197 lab=ca}
-C {lab_pin.sym} -20 3300 0 0 {name=l198 lab=nb}
-C {lab_pin.sym} 20 3330 0 0 {name=l199 lab=vss}
-C {lab_pin.sym} 20 3300 0 0 {name=l200 lab=vss}
-T {leg A, M1 / 2} 60 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 3300 0 0 {name=MAC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 3270 0 0 {name=l201 lab=cs}
-C {lab_pin.sym} 320 3300 0 0 {name=l202 lab=vc}
-C {lab_pin.sym} 360 3330 0 0 {name=l203 lab=ca}
-C {lab_pin.sym} 360 3300 0 0 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MA l=8u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3270 0 0 {name=l203 lab=ca}
+C {lab_pin.sym} -20 3300 0 0 {name=l204 lab=nb}
+C {lab_pin.sym} 20 3330 0 0 {name=l205 lab=vss}
+C {lab_pin.sym} 20 3300 0 0 {name=l206 lab=vss}
+T {leg A, copy of M1} 60 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 3300 0 0 {name=MAC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 3270 0 0 {name=l207 lab=cs}
+C {lab_pin.sym} 320 3300 0 0 {name=l208 lab=vc}
+C {lab_pin.sym} 360 3330 0 0 {name=l209 lab=ca}
+C {lab_pin.sym} 360 3300 0 0 {name=l210 lab=vss}
 T {cascode, Vds as M1} 400 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 3300 0 0 {name=MAS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 3270 0 0 {name=l205 lab=c}
-C {lab_pin.sym} 660 3300 0 0 {name=l206 lab=t8}
-C {lab_pin.sym} 700 3330 0 0 {name=l207 lab=cs}
-C {lab_pin.sym} 700 3300 0 0 {name=l208 lab=vss}
-T {starves leg A below 0.7 V} 740 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 3300 0 0 {name=MB l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 3270 0 0 {name=l209 lab=cb}
-C {lab_pin.sym} 1000 3300 0 0 {name=l210 lab=nb}
-C {lab_pin.sym} 1040 3330 0 0 {name=l211 lab=rs}
-C {lab_pin.sym} 1040 3300 0 0 {name=l212 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 3300 0 0 {name=MAS l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 3270 0 0 {name=l211 lab=c}
+C {lab_pin.sym} 660 3300 0 0 {name=l212 lab=t8}
+C {lab_pin.sym} 700 3330 0 0 {name=l213 lab=cs}
+C {lab_pin.sym} 700 3300 0 0 {name=l214 lab=vss}
+T {supply check at 2/3 vdd} 740 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 3300 0 0 {name=MB l=8u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 3270 0 0 {name=l215 lab=cb}
+C {lab_pin.sym} 1000 3300 0 0 {name=l216 lab=nb}
+C {lab_pin.sym} 1040 3330 0 0 {name=l217 lab=rs}
+C {lab_pin.sym} 1040 3300 0 0 {name=l218 lab=vss}
 T {leg B, K = 2} 1080 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3460 0 0 {name=MBC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3430 0 0 {name=l213 lab=pr}
-C {lab_pin.sym} -20 3460 0 0 {name=l214 lab=vc}
-C {lab_pin.sym} 20 3490 0 0 {name=l215 lab=cb}
-C {lab_pin.sym} 20 3460 0 0 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3460 0 0 {name=MBC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3430 0 0 {name=l219 lab=pr}
+C {lab_pin.sym} -20 3460 0 0 {name=l220 lab=vc}
+C {lab_pin.sym} 20 3490 0 0 {name=l221 lab=cb}
+C {lab_pin.sym} 20 3460 0 0 {name=l222 lab=vss}
 T {cascode, Vds as M2} 60 3440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 3460 0 0 {name=MPR l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 3490 0 0 {name=l217 lab=pr}
-C {lab_pin.sym} 320 3460 0 0 {name=l218 lab=pr}
-C {lab_pin.sym} 360 3430 0 0 {name=l219 lab=vdd}
-C {lab_pin.sym} 360 3460 0 0 {name=l220 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 3460 0 0 {name=MPR l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 3490 0 0 {name=l223 lab=pr}
+C {lab_pin.sym} 320 3460 0 0 {name=l224 lab=pr}
+C {lab_pin.sym} 360 3430 0 0 {name=l225 lab=vdd}
+C {lab_pin.sym} 360 3460 0 0 {name=l226 lab=vdd}
 T {mirror 1:1, low Vsg} 400 3440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 3460 0 0 {name=MPC l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 3490 0 0 {name=l221 lab=c}
-C {lab_pin.sym} 660 3460 0 0 {name=l222 lab=pr}
-C {lab_pin.sym} 700 3430 0 0 {name=l223 lab=vdd}
-C {lab_pin.sym} 700 3460 0 0 {name=l224 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 3460 0 0 {name=MPC l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 3490 0 0 {name=l227 lab=c}
+C {lab_pin.sym} 660 3460 0 0 {name=l228 lab=pr}
+C {lab_pin.sym} 700 3430 0 0 {name=l229 lab=vdd}
+C {lab_pin.sym} 700 3460 0 0 {name=l230 lab=vdd}
 T {mirror 1:1} 740 3440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1020 3460 0 0 {name=RB1 w=0.5e-6 l=22.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 3430 0 0 {name=l225 lab=rs}
-C {lab_pin.sym} 1020 3490 0 0 {name=l226 lab=u1}
-T {6 units = 1.2 R, trip 85%} 1060 3440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 3620 0 0 {name=RB2 w=0.5e-6 l=22.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3590 0 0 {name=l227 lab=u1}
-C {lab_pin.sym} 0 3650 0 0 {name=l228 lab=u2}
-T {6 units = 1.2 R, trip 85%} 40 3600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 340 3620 0 0 {name=RB3 w=0.5e-6 l=22.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 3590 0 0 {name=l229 lab=u2}
-C {lab_pin.sym} 340 3650 0 0 {name=l230 lab=u3}
-T {6 units = 1.2 R, trip 85%} 380 3600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 680 3620 0 0 {name=RB4 w=0.5e-6 l=22.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 3590 0 0 {name=l231 lab=u3}
-C {lab_pin.sym} 680 3650 0 0 {name=l232 lab=u4}
-T {6 units = 1.2 R, trip 85%} 720 3600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1020 3620 0 0 {name=RB5 w=0.5e-6 l=22.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 3590 0 0 {name=l233 lab=u4}
-C {lab_pin.sym} 1020 3650 0 0 {name=l234 lab=u5}
-T {6 units = 1.2 R, trip 85%} 1060 3600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 3780 0 0 {name=RB6 w=0.5e-6 l=22.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3750 0 0 {name=l235 lab=u5}
-C {lab_pin.sym} 0 3810 0 0 {name=l236 lab=vss}
-T {6 units = 1.2 R, trip 85%} 40 3760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 3780 0 0 {name=MPU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 3810 0 0 {name=l237 lab=c}
-C {lab_pin.sym} 320 3780 0 0 {name=l238 lab=pdb}
-C {lab_pin.sym} 360 3750 0 0 {name=l239 lab=vdd}
-C {lab_pin.sym} 360 3780 0 0 {name=l240 lab=vdd}
-T {rdy low in pd} 400 3760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 680 3780 0 0 {name=CC model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 680 3750 0 0 {name=l241 lab=vdd}
-C {lab_pin.sym} 680 3810 0 0 {name=l242 lab=c}
-T {no rdy glitch at release} 720 3760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 3780 0 0 {name=MRDYN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 3750 0 0 {name=l243 lab=rdy}
-C {lab_pin.sym} 1000 3780 0 0 {name=l244 lab=c}
-C {lab_pin.sym} 1040 3810 0 0 {name=l245 lab=vss}
-C {lab_pin.sym} 1040 3780 0 0 {name=l246 lab=vss}
+C {sg13g2_pr/rppd.sym} 1020 3460 0 0 {name=RB1 w=1e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 3430 0 0 {name=l231 lab=rs}
+C {lab_pin.sym} 1020 3490 0 0 {name=l232 lab=u1}
+T {5 units = R / 1.6, trip 80%} 1060 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3620 0 0 {name=RB2 w=1e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3590 0 0 {name=l233 lab=u1}
+C {lab_pin.sym} 0 3650 0 0 {name=l234 lab=u2}
+T {5 units = R / 1.6, trip 80%} 40 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 3620 0 0 {name=RB3 w=1e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 3590 0 0 {name=l235 lab=u2}
+C {lab_pin.sym} 340 3650 0 0 {name=l236 lab=u3}
+T {5 units = R / 1.6, trip 80%} 380 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 3620 0 0 {name=RB4 w=1e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 3590 0 0 {name=l237 lab=u3}
+C {lab_pin.sym} 680 3650 0 0 {name=l238 lab=u4}
+T {5 units = R / 1.6, trip 80%} 720 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 3620 0 0 {name=RB5 w=1e-6 l=27.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 3590 0 0 {name=l239 lab=u4}
+C {lab_pin.sym} 1020 3650 0 0 {name=l240 lab=vss}
+T {5 units = R / 1.6, trip 80%} 1060 3600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3780 0 0 {name=MPU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3810 0 0 {name=l241 lab=c}
+C {lab_pin.sym} -20 3780 0 0 {name=l242 lab=pdb}
+C {lab_pin.sym} 20 3750 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 20 3780 0 0 {name=l244 lab=vdd}
+T {rdy low in pd} 60 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 340 3780 0 0 {name=CC model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 3750 0 0 {name=l245 lab=vdd}
+C {lab_pin.sym} 340 3810 0 0 {name=l246 lab=c}
+T {no rdy glitch at release} 380 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 3780 0 0 {name=MRDYN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 3750 0 0 {name=l247 lab=rdy}
+C {lab_pin.sym} 660 3780 0 0 {name=l248 lab=c}
+C {lab_pin.sym} 700 3810 0 0 {name=l249 lab=vss}
+C {lab_pin.sym} 700 3780 0 0 {name=l250 lab=vss}
+T {inv_1 size} 740 3760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 3780 0 0 {name=MRDYP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 3810 0 0 {name=l251 lab=rdy}
+C {lab_pin.sym} 1000 3780 0 0 {name=l252 lab=c}
+C {lab_pin.sym} 1040 3750 0 0 {name=l253 lab=vdd}
+C {lab_pin.sym} 1040 3780 0 0 {name=l254 lab=vdd}
 T {inv_1 size} 1080 3760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3940 0 0 {name=MRDYP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3970 0 0 {name=l247 lab=rdy}
-C {lab_pin.sym} -20 3940 0 0 {name=l248 lab=c}
-C {lab_pin.sym} 20 3910 0 0 {name=l249 lab=vdd}
-C {lab_pin.sym} 20 3940 0 0 {name=l250 lab=vdd}
-T {inv_1 size} 60 3920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 340 3940 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 340 3910 0 0 {name=l251 lab=rdy}
-C {lab_pin.sym} 340 3970 0 0 {name=l252 lab=vss}
-T {route to logic} 380 3920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3940 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 3910 0 0 {name=l255 lab=rdy}
+C {lab_pin.sym} 0 3970 0 0 {name=l256 lab=vss}
+T {route to logic} 40 3920 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ C {opin.sym} -400 -220 0 0 {name=p5 lab=ph1}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=ph1b}
 C {opin.sym} -400 -180 0 0 {name=p7 lab=ph2}
 C {opin.sym} -400 -160 0 0 {name=p8 lab=ph2b}
-T {CLOCK GATE, run = 0 holds phase 1} -60 -110 0 0 0.2 0.2 {}
+T {CLOCK GATE} -60 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=GNA l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ab}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}

@@ -1,0 +1,126 @@
+"""Runs a bench deck once per case, each in a fresh ngspice process, then prints the bench's figures.
+
+ngspice's d_cosim cannot start Icarus a second time in one process, so a deck that holds the
+logic runs one transient per process; `alterparam` and `reset` would leave the logic dead.
+Run as `python3 -m gemline.cases BENCH` from the project root, as a signoff command bench.
+"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from . import benches
+from .waveform import WaveformError
+
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+ERRORS = re.compile(r"^\s*(error|fatal)\b|^warning from checkvalid|failed!|no such vector|simulation\(s\) aborted|"
+                    r"timestep too small|mismatched xspice", re.I | re.M)
+
+# CASES: parameter changes against the deck's defaults
+CASES = {
+    "tone": {"hi": {}, "dc": {"vdc": "50m"}, "lo": {"amp": "2m", "rhi": "0"}},
+    "startup": {"pd": {}, "ramp10u": {"pdhigh": "0"}, "ramp1m": {"pdhigh": "0", "tramp": "1m", "tstop": "1.1m"}},
+}
+
+
+class CaseError(Exception):
+    pass
+
+
+def deck_body(path, root):
+    """The deck without its title and its leaf includes (the signoff netlist supplies the leaves),
+    with the project's own includes read in and $ROOT replaced, as signoff does for a plain deck."""
+    lines = _inlined(path, root).split("\n")[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")
+
+
+def _inlined(path, root, parents=()):
+    if path in parents:
+        raise CaseError(f"{path} includes itself")
+    text = path.read_text().replace("$ROOT", str(root))
+    out = []
+    for line in text.split("\n"):
+        match = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if match and re.match(r"build/xschem/", match[1]):
+            continue
+        if match and not os.path.isabs(match[1]):
+            near = path.parent / match[1]
+            found = near if near.is_file() else root / match[1]
+            if not found.is_file():
+                raise CaseError(f"{path}: {match[1]} is missing")
+            out.append(_inlined(found, root, (*parents, path)))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def run_case(bench, case, changes, root, folder):
+    """One ngspice run of benches/BENCH.sp with the case's parameters; its waveform goes to BENCH_CASE.txt."""
+    work = folder / case
+    work.mkdir(parents=True, exist_ok=True)
+    body = deck_body(root / "benches" / f"{bench}.sp", root)
+    vvp = root / "build/logic/chop_ctrl.vvp"
+    if "d_cosim" in body or "chop_ctrl_logic" in body:
+        if not vvp.is_file():
+            raise CaseError(f"{vvp} is missing; run make logic")
+        link = work / "cosim.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(vvp)
+    overrides = "\n".join(f".param {name}={value}" for name, value in changes.items())
+    deck = work / f"{bench}.sp"
+    deck.write_text("\n".join([
+        f"GEMLINE-CHOPPER {bench} bench, case {case}",
+        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        f'.include "{Path(os.environ["PDK_ROOT"]) / KIT_CELLS}"',
+        body,
+        "* CASE",
+        overrides,
+        ".end", ""]))
+    text = deck.read_text().replace(str(vvp), "./cosim.vvp")
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True, timeout=1800)
+    log = work / f"{bench}.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CaseError(f"ngspice exited with {done.returncode}; see {log}")
+    if found := ERRORS.search(done.stdout + done.stderr):
+        line = (done.stdout + done.stderr)[found.start():].split("\n")[0].strip()
+        raise CaseError(f"ngspice: {line}; see {log}")
+    if "Doing analysis at TEMP" not in done.stdout:
+        raise CaseError(f"the deck ran no analysis; see {log}")
+    waveform = work / f"{bench}.txt"
+    if not waveform.is_file():
+        raise CaseError(f"{waveform} was not written; see {log}")
+    waveform.replace(folder / f"{bench}_{case}.txt")
+    for name, value in re.findall(r"(?m)^\s*(cputime|totiter)\s*=\s*(\S+)", done.stdout):
+        print(f"{name}_{case} = {value}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in CASES:
+        print(f"usage: python3 -m gemline.cases {{{','.join(CASES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+        if not os.environ.get(name):
+            print(f"{name} is not set", file=sys.stderr)
+            return 2
+    root, folder = Path.cwd(), Path(os.environ["SIGNOFF_DIR"])
+    try:
+        for case, changes in CASES[bench].items():
+            run_case(bench, case, changes, root, folder)
+        lines = benches.BENCHES[bench](folder)
+    except (CaseError, WaveformError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
