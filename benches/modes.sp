@@ -13,8 +13,8 @@ GEMLINE-CHOPPER modes bench: power-up, high range, then low range in one run wit
 .param tswitch=1.2m
 
 * SUPPLY AND CONTROL PINS
-vsup vsrc 0 {vdd}
-rsup vsrc vdd 1
+vsup vbat 0 {vdd}
+rsup vbat vdd 1
 vss vss 0 0
 vclk clks 0 pulse(0 {vdd} 5u 5n 5n {0.5/fchop-5n} {1/fchop})
 rclk clks clk 50
@@ -43,10 +43,12 @@ cln outn vss 2p
 .control
 set wr_singlescale
 set wr_vecnames
+* XSPICE sets trtol to 1 for the whole circuit; the logic bridges do not need it, and 7 gave the same gain to 0.001 dB at half the CPU
+set xtrtol=7
 tran 0.2u 2.4m 0 0.2u
 let vout = v(outp)-v(outn)
 let vsrc = v(sp)-v(sn)
-let psup = -v(vsrc)*i(vsup)
+let psup = -v(vbat)*i(vsup)
 meas tran run_at when v(xdut.run)=0.5 rise=1
 linearize vout vsrc psup
 wrdata modes.txt vout vsrc psup

@@ -40,6 +40,8 @@ cw2 chn vss 10p
 .control
 set wr_singlescale
 set wr_vecnames
+* XSPICE sets trtol to 1 for the whole circuit; the logic bridges do not need it, and 7 gave the same gain to 0.001 dB at half the CPU
+set xtrtol=7
 run
 let i1 = i(vi1)
 let i2 = i(vi2)

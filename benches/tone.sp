@@ -16,8 +16,8 @@ GEMLINE-CHOPPER tone bench: one case of gain, electrode DC tolerance or low-rang
 .param vcap={vdc*10meg/(20meg+rin)}
 
 * SUPPLY AND CONTROL PINS
-vsup vsrc 0 {vdd}
-rsup vsrc vdd 1
+vsup vbat 0 {vdd}
+rsup vbat vdd 1
 vss vss 0 0
 vclk clks 0 pulse(0 {vdd} 5u 5n 5n {0.5/fchop-5n} {1/fchop})
 rclk clks clk 50
@@ -48,6 +48,8 @@ cln outn vss 2p
 .control
 set wr_singlescale
 set wr_vecnames
+* XSPICE sets trtol to 1 for the whole circuit; the logic bridges do not need it, and 7 gave the same gain to 0.001 dB at half the CPU
+set xtrtol=7
 run
 let vout = v(outp)-v(outn)
 let vsrc = v(sp0)-v(sn)
