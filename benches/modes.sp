@@ -13,7 +13,8 @@ GEMLINE-CHOPPER modes bench: power-up, high range, then low range in one run wit
 .param tswitch=1.2m
 
 * SUPPLY AND CONTROL PINS
-vsup vbat 0 {vdd}
+* the channel powers up from zero: a DC operating point of the powered-down channel is ill-posed
+vsup vbat 0 pwl(0 0 1u {vdd})
 rsup vbat vdd 1
 vss vss 0 0
 vclk clks 0 pulse(0 {vdd} 5u 5n 5n {0.5/fchop-5n} {1/fchop})
@@ -45,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 * XSPICE sets trtol to 1 for the whole circuit; the logic bridges do not need it, and 7 gave the same gain to 0.001 dB at half the CPU
 set xtrtol=7
-tran 0.2u 2.4m 0 0.2u
+tran 0.2u 2.4m 0 0.2u uic
 let vout = v(outp)-v(outn)
 let vsrc = v(sp)-v(sn)
 let psup = -v(vbat)*i(vsup)

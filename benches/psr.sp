@@ -12,7 +12,9 @@ GEMLINE-CHOPPER supply rejection bench: 10 mVpk at 2 kHz on the supply, 100 uVpk
 .param fsig=1k fsup=2k fchop=50k amp=100u
 
 * SUPPLY WITH ITS TONE, AND CONTROL PINS
-vsup vbat 0 dc {vdd} sin({vdd} 10m {fsup})
+* the channel powers up from zero: a DC operating point of the powered-down channel is ill-posed
+vsup vramp 0 pwl(0 0 1u {vdd})
+vtone vbat vramp sin(0 10m {fsup})
 rsup vbat vdd 1
 vss vss 0 0
 vclk clks 0 pulse(0 {vdd} 5u 5n 5n {0.5/fchop-5n} {1/fchop})
@@ -44,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 * XSPICE sets trtol to 1 for the whole circuit; the logic bridges do not need it, and 7 gave the same gain to 0.001 dB at half the CPU
 set xtrtol=7
-tran 0.2u 1.2m 0 0.2u
+tran 0.2u 1.2m 0 0.2u uic
 let vout = v(outp)-v(outn)
 let vsrc = v(sp)-v(sn)
 meas tran run_at when v(xdut.run)=0.5 rise=1

@@ -16,7 +16,8 @@ GEMLINE-CHOPPER tone bench: one case of gain, electrode DC tolerance or low-rang
 .param vcap={vdc*10meg/(20meg+rin)}
 
 * SUPPLY AND CONTROL PINS
-vsup vbat 0 {vdd}
+* the channel powers up from zero: a DC operating point of the powered-down channel is ill-posed
+vsup vbat 0 pwl(0 0 1u {vdd})
 rsup vbat vdd 1
 vss vss 0 0
 vclk clks 0 pulse(0 {vdd} 5u 5n 5n {0.5/fchop-5n} {1/fchop})
@@ -44,7 +45,7 @@ xdut vdd vss inp inn outp outn clk pd range_hi channel
 clp outp vss 2p
 cln outn vss 2p
 
-.tran 0.2u 1.2m 0 0.2u
+.tran 0.2u 1.2m 0 0.2u uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -71,3 +71,45 @@ In the high range the nine idle Cf2 units were grounded, so the open range switc
 input common mode across it. Its leakage was larger than the current of the pseudo-resistors,
 and OTA2's input sat 0.1 V away from its output. Fix: the idle units are shorted to the output
 instead, so no open switch on gp sees a DC drop.
+
+Operating point through the transient fallback killed the logic
+---------------------------------------------------------------
+
+The first whole-channel runs gave no gain in the electrode DC case. The DC operating point
+failed (gmin and source stepping) because, with settle1 and settle2 low, gp and gn hang on the
+pseudo-resistors alone, and ngspice fell back to a transient operating point. d_cosim cannot
+start Icarus a second time in one process, and that fallback counts as a first start, so the
+logic never released the channel. alterparam and reset between cases failed the same way.
+Fix: the co-simulation wrapper sends settle1, settle2 and rng inverted and inverting kit cells
+restore them, so the operating point already sees the reset state with the settle paths closed
+and converges by gmin stepping; the tone and startup benches run each case in its own ngspice
+process.
+
+Electrode DC tolerance, attempt 1
+---------------------------------
+
+With 50 mV of electrode DC the high-range gain fell by 1.7 dB at tt (tone bench, dc_shift_db).
+The 2.4 mV of chopped DC at the pins becomes a +/-0.24 V square at OTA1's output. Its droop
+through fHP1 and the settling at each chopper edge leave a 50 kHz ripple after the lpf, and the
+value that Cin2 holds at the end of settle2 leaves an offset; stage 2 reaches 94% of its swing
+and compresses the tone. Not fixed yet. Candidates: a lower fHP1 once R2's decay allows it, a
+second lpf pole, or settle2 ending on a quiet part of the chopper period.
+
+Bias reference (bias cell)
+--------------------------
+
+- The ready threshold spread over corners (0.75 to 0.93 of final current) while the
+  comparator legs used other finger widths than the core. Every matched NMOS now has 2 um
+  fingers, and the spread is about 2%.
+- rdy rose at low supply because the core current and its replica sagged together. Cascodes in
+  the core and a supply check on leg A fixed it.
+- The bias did not start during a supply ramp: the long trickle PMOS conducts only above about
+  0.7 V. A 0.2 pF capacitor from vdd to the start node and holding that node high in power-down
+  fixed it.
+- A 1 ns rdy glitch when pd falls came through the mirror into the comparison node; 0.1 pF on
+  that node removed it.
+- rdy stayed low in 6 of 30 mismatch samples with small comparator devices (threshold sigma
+  7.6%). Leg A is now the size of M1 with L = 8 um and a threshold near 0.8 of final; sigma is
+  3.1%.
+- The start-up kick overshot the current 3.6 times with rdy rising during it. A weaker kick and
+  a 1:1 sense copy brought the overshoot to 18%.

@@ -113,13 +113,13 @@ C {lab_pin.sym} 600 630 0 0 {name=l66 lab=dcm}
 C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RL2 w=0.5u l=1923u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 570 0 0 {name=l67 lab=d2}
 C {lab_pin.sym} 1000 630 0 0 {name=l68 lab=dcm}
-T {second stage 15 uA, mirrors the load at 5/16} 0 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M5 l=16u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage 15 uA: the same L as the loads, so the 5/16 ratio holds over corners} 0 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M5 l=8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l69 lab=o1p}
 C {lab_pin.sym} -20 800 0 0 {name=l70 lab=d1}
 C {lab_pin.sym} 20 830 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M6 l=16u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M6 l=8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l73 lab=o1n}
 C {lab_pin.sym} 180 800 0 0 {name=l74 lab=d2}
 C {lab_pin.sym} 220 830 0 0 {name=l75 lab=vss}

@@ -1,0 +1,103 @@
+import numpy as np
+import pytest
+
+from gemline import WaveformError, benches
+from make_cases import record, tone, wrdata
+
+# KNOWN CHANNEL WAVEFORMS
+SOURCE_V = 100e-6
+
+
+def write(path, columns):
+    path.write_text(wrdata(columns))
+
+
+def tone_run(gain_db, vdc_out=0.0, harmonic=0.0, amplitude=SOURCE_V, stop=1.4e-3):
+    time = record(stop=stop)
+    source = tone(time, amplitude, 1e3, 0)
+    out = vdc_out + tone(time, amplitude * 10 ** (gain_db / 20), 1e3, 30) + tone(time, harmonic, 3e3, 0)
+    return {"time": time, "vout": out, "vsrc": source, "vpin": 0.9 * source + 1e-3}
+
+
+def test_tone_gains_shift_and_thd(tmp_path):
+    write(tmp_path / "tone_hi.txt", tone_run(60.2))
+    write(tmp_path / "tone_dc.txt", tone_run(59.9, vdc_out=0.05))
+    write(tmp_path / "tone_lo.txt", tone_run(40.1, harmonic=2e-3 * 100 * 0.01, amplitude=2e-3))
+    figures = dict(line.split(" = ") for line in benches.tone(tmp_path))
+    assert float(figures["gain_hi_db"]) == pytest.approx(60.2, abs=0.01)
+    assert float(figures["gain_lo_db"]) == pytest.approx(40.1, abs=0.01)
+    assert float(figures["dc_shift_db"]) == pytest.approx(0.3, abs=0.01)
+    # third harmonic at 1% of the fundamental
+    assert float(figures["thd_lo_db"]) == pytest.approx(-40.0 - 20 * np.log10(10 ** (40.1 / 20) / 100), abs=0.1)
+
+
+def test_tone_shift_is_a_magnitude_in_both_orders(tmp_path):
+    write(tmp_path / "tone_lo.txt", tone_run(40.0, amplitude=2e-3))
+    for hi, dc in ((60.0, 59.6), (59.6, 60.0)):
+        write(tmp_path / "tone_hi.txt", tone_run(hi))
+        write(tmp_path / "tone_dc.txt", tone_run(dc))
+        figures = dict(line.split(" = ") for line in benches.tone(tmp_path))
+        assert float(figures["dc_shift_db"]) == pytest.approx(0.4, abs=0.01)
+
+
+def modes_run(gain_hi, gain_lo, power_hi, power_lo):
+    time = record(stop=2.4e-3)
+    source = tone(time, SOURCE_V, 1e3, 0)
+    high = time < 1.3e-3
+    gain = np.where(high, 10 ** (gain_hi / 20), 10 ** (gain_lo / 20))
+    return {"time": time, "vout": gain * source, "vsrc": source, "psup": np.where(high, power_hi, power_lo)}
+
+
+@pytest.mark.parametrize("gains, error", [((60.4, 39.9), 0.4), ((59.95, 40.7), 0.7)])
+def test_modes_worst_error_of_either_segment(tmp_path, gains, error):
+    write(tmp_path / "modes.txt", modes_run(*gains, 240e-6, 238e-6))
+    figures = dict(line.split(" = ") for line in benches.modes(tmp_path))
+    assert float(figures["gain_err_db"]) == pytest.approx(error, abs=0.01)
+
+
+@pytest.mark.parametrize("powers, larger", [((240e-6, 230e-6), 240.0), ((230e-6, 250e-6), 250.0)])
+def test_modes_larger_power_in_both_orders(tmp_path, powers, larger):
+    write(tmp_path / "modes.txt", modes_run(60.0, 40.0, *powers))
+    figures = dict(line.split(" = ") for line in benches.modes(tmp_path))
+    assert float(figures["power_uw"]) == pytest.approx(larger, rel=1e-3)
+
+
+def test_psr_divides_the_supply_tone_by_the_gain(tmp_path):
+    time = record()
+    source = tone(time, SOURCE_V, 1e3, 0)
+    out = 1000 * source + tone(time, 4e-3, 2e3, 45)
+    write(tmp_path / "psr.txt", {"time": time, "vout": out, "vsrc": source})
+    figures = dict(line.split(" = ") for line in benches.psr(tmp_path))
+    assert float(figures["supply_in_uvpk"]) == pytest.approx(4.0, rel=0.01)
+
+
+def startup_run(settle_us, start, stop=120e-6):
+    time = record(stop=stop, step=0.1e-6)
+    current = 5e-6 * (1 - np.exp(-np.clip(time - start, 0, None) / (settle_us * 1e-6 / np.log(10))))
+    ready = np.where(time > start + 2e-6, 1.2, 0.0)
+    running = np.where(time > start + 30e-6, 1.2, 0.0)
+    return {"time": time, "i1": current, "i2": 0.4 * current, "vrdy": ready, "vrun": running,
+            "vs1": 1.2 - running, "vs2": 1.2 - running, "vsupply": np.full(time.size, 1.2)}
+
+
+def test_startup_latest_time_to_ten_percent(tmp_path):
+    write(tmp_path / "startup_pd.txt", startup_run(4.0, 2e-6))
+    write(tmp_path / "startup_ramp10u.txt", startup_run(9.0, 11e-6))
+    write(tmp_path / "startup_ramp1m.txt", startup_run(3.0, 1001e-6, stop=1.1e-3))
+    figures = dict(line.split(" = ") for line in benches.startup(tmp_path))
+    assert float(figures["t_up_us"]) == pytest.approx(9.0, abs=0.2)
+    assert float(figures["run_after_rdy_pd_us"]) == pytest.approx(28.0, abs=0.2)
+
+
+def test_startup_without_current_fails(tmp_path):
+    for run in ("pd", "ramp10u", "ramp1m"):
+        columns = startup_run(4.0, 2e-6, stop=1.1e-3 if run == "ramp1m" else 120e-6)
+        columns["i1"] = np.zeros(columns["time"].size)
+        write(tmp_path / f"startup_{run}.txt", columns)
+    with pytest.raises(WaveformError, match="no bias current"):
+        benches.startup(tmp_path)
+
+
+def test_missing_waveform_names_the_file(tmp_path):
+    with pytest.raises(WaveformError, match="tone_hi.txt"):
+        benches.tone(tmp_path)

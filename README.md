@@ -1,0 +1,64 @@
+# GEMLINE-CHOPPER
+
+GEMLINE-CHOPPER is one neural-recording front-end channel in IHP SG13G2 (sg13_lv devices only,
+one 1.2 V supply from 1.08 to 1.32 V, 0 to 70 C). The input chopper's transmission gates sit
+directly on the electrode pins, so the electrode's interface capacitance is the charge
+reservoir (direct chopper input). A fully differential two-stage Miller OTA with capacitor
+feedback gives 40 dB at the 50 kHz carrier, an output chopper and an RC low-pass bring the
+signal back to baseband, and an AC-coupled second stage adds 20 dB (range_hi = 1) or 0 dB
+(range_hi = 0). A constant-gm bias and a small controller (chop_ctrl) power the channel up,
+settle its feedback networks and switch its range.
+
+```
+            +----------------------- stage 1 -----------------------+
+ inp ------>| core: input chopper (4 TG) -> OTA1 (fully diff. Miller) |--> o1p/o1n
+ inn ------>| fb1:  Cin1 10 pF, Cf1, pseudo-resistors, settle network |
+            +---------------------------------------------------------+
+ o1p/o1n -> chop_out (4 TG) -> lpf (rppd, cap_cmim) -> stage 2: ota2 + fb2 (Cf2 1 or 10 units) -> outp/outn
+
+ clk ------> clkgen (non-overlapping phases ph1 ph1b ph2 ph2b, held in phase 1 while run = 0)
+ clk, pd, range_hi, rdy -> chop_ctrl (gate netlist in Icarus, kit cells to the analog side) -> run settle1 settle2 rng
+ pd -------> bias (constant-gm, start-up, rdy) -> ib1 ib2 vcm1 vcm2 vpr1
+```
+
+## Results
+
+Schematic simulations with estimated wire loads, by `signoff run signoff/channel.toml` (the
+run named below). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res/cap wcs), fast (ff,
+1.32 V, 70 C, res/cap bcs). The core is not drawn yet, so no figure is from an extracted layout.
+
+RESULTS_TABLE
+
+Rows that miss at any corner stand in `signoff/pending`, with their reasons, and CI prints that
+list. The design failures met so far are in `doc/failures.rst`, the design review's findings and
+their coverage in `doc/design_review.rst`.
+
+## Sign-off
+
+The project is judged by `signoff`, a tool that the project needs and that is installed on the
+build machines (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that everything that failed stands in the pending list.
+
+## Set-up and use
+
+```
+make            # netlists (xschem), synthesis (Yosys), co-simulation image (Icarus), typical figures of every bench
+make test       # pytest, then signoff run on each configuration in signoff/
+```
+
+`make` and `make test` need the kit under `PDK_ROOT` (default /opt/pdk), xschem, ngspice with its
+Icarus bridge, Icarus Verilog, Yosys and `signoff` on the PATH, and Python 3.11 with numpy and
+scipy (`pip install ".[test]"`). `.ci/run` installs the packages and runs `make test`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics: core, fb1, chop_out, lpf, ota2, fb2, bias, clkgen |
+| spice/ | stage1, stage2 and channel, which only wire leaves; chop_ctrl's co-simulation wrapper |
+| benches/ | ngspice decks: tone, modes, psr, noise, startup; pm.py for the loop gains |
+| rtl/, tb/, flow/ | chop_ctrl, its Icarus bench and reset test, its synthesis script |
+| gemline/ | measurement code: waveform reading, tone fits, gain, THD, supply figure, bench figures |
+| tests/ | pytest with known-answer waveforms (tests/cases, written by tests/make_cases.py) and faults/ |
+| signoff/ | configurations, locked limits (copied from the lock) and the pending list |
+| doc/ | design review, design failures |
