@@ -17,8 +17,8 @@ vsup vsrc 0 {vdd}
 rsup vsrc vdd 1
 vss vss 0 0
 vcm cm 0 {vdd/2}
-vcm1 vcm1 0 {vdd*4/12}
-vcm2 vcm2 0 {vdd*5/12}
+vcm1 vcm1 0 {vdd*5/12}
+vcm2 vcm2 0 {vdd*4/12}
 btemp tk 0 v=temper
 
 * CHOPPERS HELD IN PHASE 1, SETTLE LOW, HIGH RANGE

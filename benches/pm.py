@@ -36,8 +36,8 @@ vrng rng 0 {rhi*vdd}
 * IDEAL BIAS
 iib1 ib1 vss 5u
 iib2 ib2 vss 2u
-vcm1 vcm1 0 {vdd*4/12}
-vcm2 vcm2 0 {vdd*5/12}
+vcm1 vcm1 0 {vdd*5/12}
+vcm2 vcm2 0 {vdd*4/12}
 * PR gate from a replica, body at vdd as in fb1
 xmpr vpr1 vpr1 vcm1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
 ipr vpr1 vss 10n

@@ -12,7 +12,7 @@ GEMLINE-CHOPPER tone bench: one case of gain, electrode DC tolerance or low-rang
 .param fsig=1k fchop=50k
 .param amp=100u vdc=0 rhi=1
 * chopped input resistance of the two Cin1 (10 pF plus bottom plate) seen between the pins
-.param rin={1/(2*fchop*10.2p)}
+.param rin={1/(2*fchop*10.6p)}
 .param vcap={vdc*10meg/(20meg+rin)}
 
 * SUPPLY AND CONTROL PINS

@@ -236,7 +236,7 @@ C {lab_pin.sym} 680 1790 0 0 {name=l137 lab=ib2}
 C {lab_pin.sym} 680 1850 0 0 {name=l138 lab=vss}
 T {route to OTA2} 720 1800 0 0 0.2 0.2 {}
 T {COMMON-MODE DIVIDER} -60 1990 0 0 0.2 0.2 {}
-T {vcm2 at 5/12 and vcm1 at 4/12 of vdd: 0.45 V and 0.36 V at 1.08 V keep both PMOS pairs' tails out of triode} -60 2010 0 0 0.2 0.2 {}
+T {vcm1 at 5/12 and vcm2 at 4/12 of vdd: 0.45 V and 0.36 V at 1.08 V; OTA2's lower input common mode keeps its small tail out of triode} -60 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MSW l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 0 {name=l139 lab=top}
 C {lab_pin.sym} -20 2100 0 0 {name=l140 lab=pd}
@@ -269,14 +269,14 @@ C {lab_pin.sym} 680 2290 0 0 {name=l154 lab=t6}
 T {unit 100k, 1 uA} 720 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1020 2260 0 0 {name=RD6 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 2230 0 0 {name=l155 lab=t6}
-C {lab_pin.sym} 1020 2290 0 0 {name=l156 lab=vcm2}
+C {lab_pin.sym} 1020 2290 0 0 {name=l156 lab=vcm1}
 T {unit 100k, 1 uA} 1060 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2420 0 0 {name=RD5 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2390 0 0 {name=l157 lab=vcm2}
-C {lab_pin.sym} 0 2450 0 0 {name=l158 lab=vcm1}
+C {lab_pin.sym} 0 2390 0 0 {name=l157 lab=vcm1}
+C {lab_pin.sym} 0 2450 0 0 {name=l158 lab=vcm2}
 T {unit 100k, 1 uA} 40 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 2420 0 0 {name=RD4 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 2390 0 0 {name=l159 lab=vcm1}
+C {lab_pin.sym} 340 2390 0 0 {name=l159 lab=vcm2}
 C {lab_pin.sym} 340 2450 0 0 {name=l160 lab=t3}
 T {unit 100k, 1 uA} 380 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 680 2420 0 0 {name=RD3 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

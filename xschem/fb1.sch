@@ -15,14 +15,14 @@ C {ipin.sym} -400 -60 0 0 {name=p8 lab=vpr1}
 C {iopin.sym} -400 -40 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -20 0 0 {name=p10 lab=vss}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=vcm1}
-T {Cin1 10 pF: 102 units of 8u x 8u, top plate on the virtual ground} 0 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN1 model=cap_cmim w=8u l=8u m=102 spiceprefix=X}
+T {Cin1 10.4 pF: 107 units of 8u x 8u, top plate on the virtual ground} 0 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN1 model=cap_cmim w=8u l=8u m=107 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=gp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=chp}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CIN2 model=cap_cmim w=8u l=8u m=102 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CIN2 model=cap_cmim w=8u l=8u m=107 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=gn}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=chn}
-T {Cf1 75 fF against 102 units: the ratio is trimmed so that tt lands on 60 dB with settling, loop gain and the T-network counted} 400 -30 0 0 0.2 0.2 {}
+T {Cf1 75 fF against 107 units: the ratio is trimmed so that tt lands on 60 dB with settling, loop gain and the T-network counted} 400 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CF1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=gp}
 C {lab_pin.sym} 400 30 0 0 {name=l6 lab=o1n}
