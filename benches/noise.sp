@@ -93,7 +93,7 @@ option sparse
 * gp and gn 100 mV off. Every operating point is therefore a 200 ms
 * transient, over ten times the slowest time constant (Cin1 with the PR,
 * the electrode capacitors with 10 MOhm).
-optran 0 0 0 50u 200m 0
+optran 0 1 1 20u 200m 0
 let fchop = 50e3
 
 op

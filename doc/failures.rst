@@ -113,3 +113,24 @@ Bias reference (bias cell)
   3.1%.
 - The start-up kick overshot the current 3.6 times with rdy rising during it. A weaker kick and
   a 1:1 sense copy brought the overshoot to 18%.
+
+OTA1's output common mode 100 mV off at slow
+--------------------------------------------
+
+At slow the outputs of OTA1 sat 100 mV below vcm1. The second-stage NMOS (L = 16 um) mirrored
+the loads (L = 8 um) through their common gate node, and the two lengths have different
+thresholds, so the second-stage current moved with the corner and the degenerated CMFB could not
+follow. With the same L the offset is within 25 mV at all three corners.
+
+Common-mode loops at slow
+-------------------------
+
+At slow the pm bench found OTA2's common-mode loop at 92 deg at 1 Hz in the low range, and
+OTA1's with positive feedback at 1 Hz in normal mode (+23 dB at -180 deg). In both the tail
+current source was in triode. For OTA2, vcm2 moved from 6/12 to 4/12 of vdd, which gives its tail
+0.27 V at slow; cm2 is now above 63 deg at every corner. For OTA1 the cause is different: with
+settle1 low, the pseudo-resistors carry the input pair's gate current and at slow they sit 90 mV
+across, so gp is at 0.59 V, 90 mV above the outputs, and the tail has 76 mV left. Moving vcm1
+to 4/12 of vdd did not remove it and raised the noise at tt from 23.9 to 26.0 nV/rtHz (more
+gate-to-drain tunnelling), so vcm1 went back to 5/12. Not fixed yet: the pseudo-resistors need
+more current than the pair's gate leakage at every corner, which moves fHP1 up.
