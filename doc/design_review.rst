@@ -21,38 +21,40 @@ named. R10 to R12 were found while designing and changed the plan.
      - serious
      - Each electrode capacitor starts at its chopped equilibrium by ``.ic``; the tone fit
        carries DC, slope and an exponential; the bench prints the pins' drift.
-     - tone bench (pins_drift_dc_uv 29 uV over the window); pytest case ``step.txt`` (DC step
-       and exponential).
+     - tone bench (pins' drift over the window printed as pins_drift_dc_uv); pytest case
+       ``step.txt`` (DC step and exponential).
    * - R2
      - Electrode DC kept on Cf1 after settle1 clips stage 2.
      - serious
      - fb1's pseudo-resistors are biased from a replica in bias for fHP1 near 3 kHz; the tone
        bench prints the stage-2 output peak against its swing.
-     - tone bench, dc_tolerance: 1.7 dB at tt, not met. The peak reaches 94% of the swing;
-       see Design failures, electrode DC tolerance.
+     - tone bench, dc_tolerance: 0.76 dB at tt, 0.38 dB at slow, 3.0 dB at fast, not met; see
+       Design failures, electrode DC tolerance.
    * - R3
      - Settle mode makes an unstable follower of OTA1.
      - serious
      - Planned: S1 through 300 kOhm. That gave 12 to 25 deg (R10). Now: a T-network in fb1 and a
        plain switch in fb2; the pm bench measures normal and settle mode and prints the worse.
-     - pm bench: ota1 99 deg, ota2_hi 69 deg, ota2_lo 70 deg, cm1 62 deg, cm2 70 deg at tt; all
-       five at least 55 deg at slow and fast.
+     - pm bench: ota1 98 deg, ota2_hi 81 deg, ota2_lo 81 deg, cm1 60 deg, cm2 75 deg at tt;
+       at least 55 deg at slow and fast except cm1 at slow (R11).
    * - R4
      - Sampled kT/C noise of the switched input lies outside the held-phase estimate.
      - serious
      - The noise bench prints sampled_nv and with_sampling_nv beside in_nv.
-     - noise bench: in_nv 23.9, sampled_nv 10.6, with_sampling_nv 26.2 nV/rtHz at tt.
+     - noise bench: in_nv 24.7, sampled_nv 10.4, with_sampling_nv 26.8 nV/rtHz at tt.
    * - R5
      - OTA1 at 8 nV/rtHz is out of reach.
      - moderate
      - OTA1 budget 11.5 nV/rtHz, about 50 uA per input device.
-     - noise bench: ota1_50k_nv 13.8 at tt, 19.0 at fast; the noise row misses at fast (R11).
+     - noise bench: the noise row is 24.7 at tt, 22.1 at slow and 30.5 nV/rtHz at fast, not met
+       at fast (R11).
    * - R6
      - Finite loop gain and beta1 in the gain budget.
      - moderate
      - A0 at least 80 dB, GBW1 90 to 150 MHz.
-     - pm bench: A0 71 dB, A0 x f-3dB 47 MHz, unity-gain frequency 66 MHz at tt. Not met; the
-       loss is absorbed in the Cin1/Cf1 trim and the gain rows hold at tt.
+     - pm bench: A0 about 70 dB and A0 x f-3dB about 45 MHz at tt. Not met; the loss is absorbed
+       in the Cin1/Cf1 trim, and the gain rows hold at every corner (60.0 to 60.2 dB and
+       40.1 to 40.4 dB).
    * - R7
      - No reset on a supply ramp with pd low.
      - moderate
@@ -68,7 +70,7 @@ named. R10 to R12 were found while designing and changed the plan.
      - CPU time of a whole-channel transient.
      - moderate
      - chop_ctrl's gate netlist runs in Icarus through d_cosim; every .tran sets its maximum step.
-     - tone bench: about 110 s of CPU for one 1.2 ms transient at tt.
+     - tone bench: 119 to 128 s of CPU for one 1.2 ms transient (cpu_s over three cases).
    * - R10
      - The planned 300 kOhm settle resistor puts a pole near 40 kHz and a zero near 5 MHz in the
        settle loop's feedback factor; both OTAs cross between them with 12 to 25 deg.
@@ -82,8 +84,10 @@ named. R10 to R12 were found while designing and changed the plan.
        fb1's pseudo-resistors carry it, and its shot noise reaches the input.
      - serious
      - OTA2's pair was cut to 20 um x 1 um. OTA1's pair stays at 600 um x 1 um per side: half
-       the area made tt worse (24.4 against 23.9 nV/rtHz) and fast barely better.
-     - noise bench: 28.7 nV/rtHz at fast, not met.
+       the area made tt worse (24.4 against 23.9 nV/rtHz) and fast barely better. At slow the
+       same gate current through the pseudo-resistors lifts gp by 90 mV and OTA1's common-mode
+       loop turns positive at 1 Hz.
+     - noise bench: 30.5 nV/rtHz at fast, not met; pm bench: no cm1 margin at slow.
    * - R12
      - d_cosim cannot start Icarus a second time in one ngspice process, and ngspice's
        transient operating-point fallback counts as a first start; the logic then stays dead.

@@ -88,11 +88,13 @@ process.
 Electrode DC tolerance, attempt 1
 ---------------------------------
 
-With 50 mV of electrode DC the high-range gain fell by 1.7 dB at tt (tone bench, dc_shift_db).
+With 50 mV of electrode DC the high-range gain fell by 1.7 dB at tt in the first whole-channel
+run (tone bench, dc_shift_db); with the trimmed gain and the present common-mode references it
+falls by 0.76 dB at tt, 0.38 dB at slow and 3.0 dB at fast.
 The 2.4 mV of chopped DC at the pins becomes a +/-0.24 V square at OTA1's output. Its droop
 through fHP1 and the settling at each chopper edge leave a 50 kHz ripple after the lpf, and the
 value that Cin2 holds at the end of settle2 leaves an offset; stage 2 reaches 94% of its swing
-and compresses the tone. Not fixed yet. Candidates: a lower fHP1 once R2's decay allows it, a
+and compresses the tone (94% of the swing in the first run). Not fixed yet. Candidates: a lower fHP1 once R2's decay allows it, a
 second lpf pole, or settle2 ending on a quiet part of the chopper period.
 
 Bias reference (bias cell)

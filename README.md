@@ -24,14 +24,38 @@ settle its feedback networks and switch its range.
 ## Results
 
 Schematic simulations with estimated wire loads, by `signoff run signoff/channel.toml` (the
-run named below). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res/cap wcs), fast (ff,
+run that made the figures: the whole configuration at the commit that added this table). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res/cap wcs), fast (ff,
 1.32 V, 70 C, res/cap bcs). The core is not drawn yet, so no figure is from an extracted layout.
 
-RESULTS_TABLE
+| row of the specification | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| high-range gain at 1 kHz (dB) | 59 to 61 | 60.18 | 60.03 | 60.06 | met |
+| low-range gain at 1 kHz (dB) | 39 to 41 | 40.40 | 40.14 | 40.19 | met |
+| gain shift with 50 mV electrode DC (dB) | at most 0.5 | 0.76 | 0.38 | 3.01 | pending |
+| input-referred noise at 1 kHz (nV/rtHz), .noise estimate, schematic core | at most 25 | 24.7 | 22.1 | 30.5 | pending |
+| supply tone referred to the input (uVpk), 10 mismatch samples at tt | at most 10 | 0.35 (worst sample) | | | met |
+| phase margin, OTA1 (deg), worse of normal and settle | at least 55 | 98.1 | 97.4 | 95.5 | met |
+| phase margin, OTA2 high range (deg) | at least 55 | 81.0 | 80.3 | 73.3 | met |
+| phase margin, OTA2 low range (deg) | at least 55 | 81.2 | 81.2 | 73.4 | met |
+| phase margin, OTA1 common-mode loop (deg) | at least 55 | 59.8 | none | 60.9 | pending |
+| phase margin, OTA2 common-mode loop (deg) | at least 55 | 74.7 | 63.6 | 72.9 | met |
+| power in either range (uW) | at most 300 | 231 | | | met |
+| function: worst gain error after power-up and a range change (dB) | at most 1 | 0.35 | 0.20 | 0.29 | met |
+| bias start-up, latest time to 10% (us) | at most 20 | 1.1 | 1.6 | 0.6 | met |
+| low-range THD at 2 mVpk (dB), stretch | at most -50 | -54.6 | | | met |
+| model against transistors (dB) | at most 0.3 | | | | pending: no model yet |
+| logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | met |
+| logic flow violations and slack | 0, at least 0 ns | | | | pending: no flow yet |
+
+At slow the OTA1 common-mode loop shows positive feedback at 1 Hz in normal mode, so no margin
+is printed there (the pending list gives the cause). The noise figure leaves out the sampled
+kT/C term of the switched input, which held-phase .noise cannot show; the noise bench prints it
+as sampled_nv (10.4 nV/rtHz at tt) and the sum as with_sampling_nv (26.8 nV/rtHz at tt).
+One 1.2 ms whole-channel transient took 119 to 128 s of CPU (tone bench, cpu_s over its three
+cases at each corner); the 2.4 ms modes transient takes about twice that.
 
 Rows that miss at any corner stand in `signoff/pending`, with their reasons, and CI prints that
-list. The design failures met so far are in `doc/failures.rst`, the design review's findings and
-their coverage in `doc/design_review.rst`.
+list. The design failure notes and the design review table are in `doc/`.
 
 ## Sign-off
 
