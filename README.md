@@ -52,7 +52,8 @@ is printed there (the pending list gives the cause). The noise figure leaves out
 kT/C term of the switched input, which held-phase .noise cannot show; the noise bench prints it
 as sampled_nv (10.4 nV/rtHz at tt) and the sum as with_sampling_nv (26.8 nV/rtHz at tt).
 One 1.2 ms whole-channel transient took 119 to 128 s of CPU (tone bench, cpu_s over its three
-cases at each corner); the 2.4 ms modes transient takes about twice that.
+cases at each corner). The 2.4 ms modes transient took 238 s, over the 3 core-minute budget,
+and stands in the pending list.
 
 Rows that miss at any corner stand in `signoff/pending`, with their reasons, and CI prints that
 list. The design failure notes and the design review table are in `doc/`.
