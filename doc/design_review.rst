@@ -70,7 +70,8 @@ named. R10 to R12 were found while designing and changed the plan.
      - CPU time of a whole-channel transient.
      - moderate
      - chop_ctrl's gate netlist runs in Icarus through d_cosim; every .tran sets its maximum step.
-     - tone bench: 119 to 128 s of CPU for one 1.2 ms transient (cpu_s over three cases).
+     - tone bench: 119 to 128 s of CPU for one 1.2 ms transient (cpu_s over three cases); the
+       2.4 ms modes transient took 238 s, over the budget, and stands in the pending list.
    * - R10
      - The planned 300 kOhm settle resistor puts a pole near 40 kHz and a zero near 5 MHz in the
        settle loop's feedback factor; both OTAs cross between them with 12 to 25 deg.
