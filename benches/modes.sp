@@ -53,7 +53,6 @@ let psup = -v(vbat)*i(vsup)
 meas tran run_at when v(xdut.run)=0.5 rise=1
 linearize vout vsrc psup
 wrdata modes.txt vout vsrc psup
-rusage totiter
-rusage cputime
+rusage all
 .endc
 .end

@@ -52,7 +52,6 @@ let vsrc = v(sp)-v(sn)
 meas tran run_at when v(xdut.run)=0.5 rise=1
 linearize vout vsrc
 wrdata psr.txt vout vsrc
-rusage totiter
-rusage cputime
+rusage all
 .endc
 .end

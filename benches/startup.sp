@@ -52,7 +52,6 @@ let vs2 = v(settle2)
 let vsupply = v(vdd)
 linearize i1 i2 vrdy vrun vs1 vs2 vsupply
 wrdata startup.txt i1 i2 vrdy vrun vs1 vs2 vsupply
-rusage totiter
-rusage cputime
+rusage all
 .endc
 .end

@@ -58,7 +58,6 @@ let vpin = v(inp)-v(inn)
 meas tran run_at when v(xdut.run)=0.5 rise=1
 linearize vout vsrc vpin
 wrdata tone.txt vout vsrc vpin
-rusage totiter
-rusage cputime
+rusage all
 .endc
 .end

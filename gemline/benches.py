@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import ngspice
 from .figures import dc_drift, figure_line, gain_db, peak, supply_tone_v, thd_db
 from .tonefit import fit_tones
 from .waveform import WaveformError, read_wrdata
@@ -47,6 +48,17 @@ def tone(folder):
     return lines
 
 
+def _run_facts(folder):
+    """Accepted time points and analysis seconds of the deck's run, from its log."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise WaveformError(f"{log}: missing")
+    found = ngspice.facts(log.read_text(errors="replace"))
+    if not found["accepted_points"]:
+        raise WaveformError(f"{log}: no 'Accepted timepoints' line from rusage all")
+    return [figure_line(name, value) for name, value in found.items()]
+
+
 def modes(folder):
     """Worst gain error of the high- and low-range segments of one run, and the larger mean supply power."""
     wave = read_wrdata(folder / "modes.txt")
@@ -65,7 +77,7 @@ def modes(folder):
         lines.append(figure_line(f"power_{segment}_uw", 1e6 * power))
     lines.append(figure_line("gain_err_db", max(errors)))
     lines.append(figure_line("power_uw", 1e6 * max(powers)))
-    return lines
+    return lines + _run_facts(folder)
 
 
 def psr(folder):
@@ -74,7 +86,7 @@ def psr(folder):
     source = fit_tones(wave, "vsrc", SIGNAL_HZ, *WINDOW, exponential=False)
     output = fit_tones(wave, "vout", SIGNAL_HZ, *WINDOW, harmonics=2)
     return [figure_line("gain_hi_db", gain_db(source, output, SIGNAL_HZ)),
-            figure_line("supply_in_uvpk", 1e6 * supply_tone_v(source, output, SIGNAL_HZ, SUPPLY_HZ))]
+            figure_line("supply_in_uvpk", 1e6 * supply_tone_v(source, output, SIGNAL_HZ, SUPPLY_HZ))] + _run_facts(folder)
 
 
 STARTS = {"pd": 2e-6, "ramp10u": 11e-6, "ramp1m": 1001e-6}   # pd release or end of the supply ramp

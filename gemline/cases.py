@@ -12,12 +12,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import benches
+from . import benches, ngspice
 from .waveform import WaveformError
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-ERRORS = re.compile(r"^\s*(error|fatal)\b|^warning from checkvalid|failed!|no such vector|simulation\(s\) aborted|"
-                    r"timestep too small|mismatched xspice", re.I | re.M)
 
 # CASES: parameter changes against the deck's defaults
 CASES = {
@@ -76,28 +74,17 @@ def run_case(bench, case, changes, root, folder):
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         f'.include "{Path(os.environ["PDK_ROOT"]) / KIT_CELLS}"',
-        body,
+        body.replace(str(vvp), "./cosim.vvp"),
         "* CASE",
         overrides,
         ".end", ""]))
-    text = deck.read_text().replace(str(vvp), "./cosim.vvp")
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True, timeout=1800)
-    log = work / f"{bench}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise CaseError(f"ngspice exited with {done.returncode}; see {log}")
-    if found := ERRORS.search(done.stdout + done.stderr):
-        line = (done.stdout + done.stderr)[found.start():].split("\n")[0].strip()
-        raise CaseError(f"ngspice: {line}; see {log}")
-    if "Doing analysis at TEMP" not in done.stdout:
-        raise CaseError(f"the deck ran no analysis; see {log}")
+    text = ngspice.run(deck, work / f"{bench}.log")
     waveform = work / f"{bench}.txt"
     if not waveform.is_file():
-        raise CaseError(f"{waveform} was not written; see {log}")
+        raise CaseError(f"{waveform} was not written; see {work / f'{bench}.log'}")
     waveform.replace(folder / f"{bench}_{case}.txt")
-    for name, value in re.findall(r"(?m)^\s*(cputime|totiter)\s*=\s*(\S+)", done.stdout):
-        print(f"{name}_{case} = {value}")
+    for name, value in ngspice.facts(text).items():
+        print(f"{name}_{case} = {value:g}")
 
 
 def main(argv):
@@ -114,7 +101,7 @@ def main(argv):
         for case, changes in CASES[bench].items():
             run_case(bench, case, changes, root, folder)
         lines = benches.BENCHES[bench](folder)
-    except (CaseError, WaveformError, subprocess.TimeoutExpired) as error:
+    except (CaseError, ngspice.NgspiceError, WaveformError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -10,6 +10,8 @@ SOURCE_V = 100e-6
 
 def write(path, columns):
     path.write_text(wrdata(columns))
+    # the deck's own log, as `rusage all` ends it
+    (path.parent / "run.log").write_text("Accepted timepoints = 12000\nTotal analysis time (seconds) = 95.5\n")
 
 
 def tone_run(gain_db, vdc_out=0.0, harmonic=0.0, amplitude=SOURCE_V, stop=1.4e-3):
@@ -101,3 +103,17 @@ def test_startup_without_current_fails(tmp_path):
 def test_missing_waveform_names_the_file(tmp_path):
     with pytest.raises(WaveformError, match="tone_hi.txt"):
         benches.tone(tmp_path)
+
+
+def test_run_facts_come_from_the_log(tmp_path):
+    write(tmp_path / "modes.txt", modes_run(60.0, 40.0, 240e-6, 230e-6))
+    figures = dict(line.split(" = ") for line in benches.modes(tmp_path))
+    assert float(figures["accepted_points"]) == 12000
+    assert float(figures["analysis_s"]) == pytest.approx(95.5)
+
+
+def test_run_log_without_rusage_fails(tmp_path):
+    write(tmp_path / "psr.txt", {"time": record(), "vout": tone(record(), 0.1, 1e3, 0), "vsrc": tone(record(), SOURCE_V, 1e3, 0)})
+    (tmp_path / "run.log").write_text("No. of Data Rows : 6001\n")
+    with pytest.raises(WaveformError, match="rusage"):
+        benches.psr(tmp_path)

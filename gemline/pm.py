@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import ngspice
+
 # DM loops: Middlebrook's double injection at the OTA's output pins, T = (Tv*Ti - 1)/(Tv + Ti + 2).
 # CM loops: a 0 V source with ac 1 in series with the gate of the CMFB amplifier's vcms input,
 # T = -v(vcms)/v(gate). The plain-deck way, T = H/(1 - H) with H = v(vcms)/v(vcm) from ac on the
@@ -175,7 +177,6 @@ echo done
 """
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERRORS = re.compile(r"^\s*(error|fatal)\b|^warning from checkvalid|failed!|no such vector|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
 
 def fail(message):
@@ -223,15 +224,11 @@ def main():
     cells.write_text(with_injection(netlist))
     deck = folder / "pm.sp"
     deck.write_text(f"GEMLINE-CHOPPER pm bench\n.include \"{header}\"\n.include \"{cells}\"\n{DECK}.end\n")
-    log = folder / "pm.log"
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        fail(f"ngspice exited with {done.returncode}; see {log}")
-    if bad := ERRORS.findall(done.stdout):
-        line = next(line for line in done.stdout.split("\n") if ERRORS.search(line))
-        fail(f"ngspice: {line.strip()}; see {log}")
-    found = {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", done.stdout)}
+    try:
+        text = ngspice.run(deck, folder / "pm.log")
+    except (ngspice.NgspiceError, subprocess.TimeoutExpired) as error:
+        fail(str(error))
+    found = {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", text)}
 
     figures, unstable = {}, []
     for loop in LOOPS:

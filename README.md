@@ -81,9 +81,9 @@ scipy (`pip install ".[test]"`). `.ci/run` installs the packages and runs `make 
 |---|---|
 | xschem/ | leaf schematics: core, fb1, chop_out, lpf, ota2, fb2, bias, clkgen |
 | spice/ | stage1, stage2 and channel, which only wire leaves; chop_ctrl's co-simulation wrapper |
-| benches/ | ngspice decks: tone, modes, psr, noise, startup; pm.py for the loop gains |
+| benches/ | ngspice decks: tone, modes, psr, noise, startup |
 | rtl/, tb/, flow/ | chop_ctrl, its Icarus bench and reset test, its synthesis script |
-| gemline/ | measurement code: waveform reading, tone fits, gain, THD, supply figure, bench figures |
+| gemline/ | measurement code: waveform reading, tone fits, gain, THD, supply figure, bench figures, the case runner and the loop-gain bench (pm) |
 | tests/ | pytest with known-answer waveforms (tests/cases, written by tests/make_cases.py) and faults/ |
 | signoff/ | configurations, locked limits (copied from the lock) and the pending list |
 | doc/ | design review, design failures |
