@@ -8,9 +8,9 @@ BUILD := build
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists synth logic logic-bench figures test clean
+.PHONY: all netlists synth logic logic-bench figures layout test clean
 
-all: netlists synth logic figures
+all: netlists synth logic layout figures
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -37,6 +37,19 @@ $(LOGIC)/chop_ctrl.vvp: tb/chop_ctrl_cosim.v $(LOGIC)/chop_ctrl_gates.v
 	iverilog -g2012 -s chop_ctrl_cosim -o $@ $^ $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v \
 	  2> $(@D)/cosim_compile.log || { cat $(@D)/cosim_compile.log; rm -f $@; exit 1; }
 	@grep -v 'sorry: ifnone with an edge-sensitive path' $(@D)/cosim_compile.log || true
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= /opt/eda/bin/python
+
+layout: $(BUILD)/layout/core.gds
+
+# Magic draws the core; finish.py adds the EXTBlock that Magic leaves out
+$(BUILD)/layout/core.gds: layout/core.tcl layout/finish.py
+	@mkdir -p $(@D)/magic
+	cd $(@D)/magic && rm -f core.gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) < /dev/null > magic.log 2>&1 \
+	  && test -s core.gds || { tail -n 20 $(@D)/magic/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/finish.py $(@D)/magic/core.gds $@
 
 # FIGURES AND TESTS
 CONFIGS := $(wildcard signoff/*.toml)
