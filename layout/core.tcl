@@ -4,7 +4,7 @@
 set PAIR_DEV  hvpmos    ;# pmos (sg13_lv_pmos) or hvpmos (sg13_hv_pmos)
 set PAIR_W    1000      ;# each of the four pair devices
 set PAIR_L    0.5
-set PAIR_NF   25        ;# fingers per pair device
+set PAIR_NF   30        ;# fingers per pair device
 set PAIR_ROWS 2         ;# rows of the common-centroid array
 set PAIR_BODY tail      ;# the pair's n-well: tail or vdd
 set TGN_W 20 ; set TGN_L 0.3  ; set TGN_NF 4    ;# chopper NMOS
@@ -15,7 +15,7 @@ set RL_L   1923         ;# loads RL1, RL2 (rppd, w 0.5)
 set RS_L   3850         ;# CMFB sense RS1, RS2
 set RDEG_L 192          ;# CMFB degeneration
 set RZ_W 1 ; set RZ_L 5 ;# Miller zero resistors
-set RSEG   60           ;# longest rppd segment
+set RSEG   51           ;# longest rppd segment
 set CC_W 34             ;# Miller caps CC1, CC2 (square)
 set CS_W 20             ;# CMFB caps CS1, CS2 (square)
 
@@ -300,8 +300,12 @@ proc tier {y0 dir list} {
     }
     return $out
 }
-set t1 [tier -1.3 -1 [list [list rl1 d1 dcm $RL_L 0.5] [list rdeg tcma tcmb $RDEG_L 0.5] \
-    [list rs1 o1p vcms $RS_L 0.5] [list rz1 o1p z1 $RZ_L $RZ_W]]]
+set t1 [tier -1.3 -1 [list [list rl1 d1 dcm $RL_L 0.5] [list rs1 o1p vcms $RS_L 0.5] [list rz1 o1p z1 $RZ_L $RZ_W]]]
+# RDEG over the PMOS block, in the column's spare height, ends down
+set ry0 [expr {$py2 + 2.3}]
+set rn [expr {int(ceil($RDEG_L / ($top - $ry0 - 0.5)))}] ; set rn [expr {$rn + $rn % 2}]
+set rx [expr {$cx1 - 0.6 - ($rn - 1) * $RPITCH - 0.5}]
+set rdeg [rstring rdeg tcma tcmb $rx $ry0 $rn [q [expr {double($RDEG_L) / $rn}]] 0.5 1]
 set t2 [tier [expr {$top + 1.3}] 1 [list [list rl2 d2 dcm $RL_L 0.5] [list rs2 o1n vcms $RS_L 0.5] \
     [list rz2 o1n z2 $RZ_L $RZ_W]]]
 
@@ -373,11 +377,13 @@ tap vss [dict get $cx vss] [expr {$ny0 + 0.15}] ; tap vss [dict get $cx vss] [ex
 set y1 -2.0
 line d1   $y1 [concat [tapr $t1 rl1 0 d1] [lindex $cc1 0] [lindex $cc1 2] [dict get $px d1] {}]
 line dcm  [expr {$y1 - 0.6}] [concat [tapr $t1 rl1 1 dcm] [dict get $cx dcm] {}]
-line tcma [expr {$y1 - 1.2}] [concat [tapr $t1 rdeg 0 tcma] [dict get $cx tcma] {}]
-line tcmb [expr {$y1 - 1.8}] [concat [tapr $t1 rdeg 1 tcmb] [dict get $cx tcmb] {}]
 line o1p  [expr {$y1 - 2.4}] [concat [tapr $t1 rs1 0 o1p] [tapr $t1 rz1 0 o1p] [lindex $c1 1] [lindex $c1 2] [dict get $cx o1p] {}]
 line vcms [expr {$y1 - 3.0}] [concat [tapr $t1 rs1 1 vcms] [lindex $c1 0] [lindex $c1 2] [dict get $cx vcms] {}]
 line z1   [expr {$y1 - 3.6}] [concat [tapr $t1 rz1 1 z1] [lindex $cc1 1] [lindex $cc1 2]]
+# RDEG
+tap tcma [lindex $rdeg 0] [lindex $rdeg 2] ; tap tcmb [lindex $rdeg 1] [lindex $rdeg 2]
+line tcma [expr {$py2 + 0.6}] [concat [lindex $rdeg 0] [lindex $rdeg 2] [dict get $cx tcma] {}]
+line tcmb [expr {$py2 + 1.2}] [concat [lindex $rdeg 1] [lindex $rdeg 2] [dict get $cx tcmb] {}]
 # tier 2
 set y2 [expr {$top + 2.0}]
 line d2   $y2 [concat [tapr $t2 rl2 0 d2] [lindex $cc2 0] [lindex $cc2 2] [dict get $px d2] {}]
