@@ -8,6 +8,7 @@ GEMLINE-CHOPPER supply rejection bench: 10 mVpk at 2 kHz on the supply, 100 uVpk
 .include build/xschem/bias.spice
 .include build/xschem/clkgen.spice
 .include spice/channel.spice
+.include benches/electrode.spice
 
 .param fsig=1k fsup=2k fchop=50k amp=100u
 
@@ -28,13 +29,9 @@ rrange ranges range_hi 50
 vcm cm 0 {vdd/2}
 vsigp sp cm sin(0 {amp/2} {fsig})
 vsign sn cm sin(0 {-amp/2} {fsig})
-rep sp inp 10meg
-rsp sp ep 10k
-cep ep inp 1.7n
-ren sn inn 10meg
-rsn sn en 10k
-cen en inn 1.7n
-.ic v(ep)={vdd/2} v(inp)={vdd/2} v(en)={vdd/2} v(inn)={vdd/2}
+xelp sp inp electrode
+xeln sn inn electrode
+.ic v(xelp.e)={vdd/2} v(inp)={vdd/2} v(xeln.e)={vdd/2} v(inn)={vdd/2}
 
 * CHANNEL AND LOAD
 xdut vdd vss inp inn outp outn clk pd range_hi channel

@@ -3,6 +3,7 @@ GEMLINE-CHOPPER start-up bench: bias with its OTA loads after a pd release and t
 .include build/xschem/ota2.spice
 .include build/xschem/bias.spice
 .include spice/chop_ctrl.spice
+.include benches/electrode.spice
 
 .param fchop=50k
 .param tramp=10u pdhigh=1 tstop=120u
@@ -26,7 +27,9 @@ vi1 ib1 ib1b 0
 vi2 ib2 ib2b 0
 xlogic vdd vss clk pd rdy range_hi run settle1 settle2 rng chop_ctrl_logic
 * choppers held in phase 1, OTA inputs on their common-mode references, loops open
-xcore vdd vss cm cm vdd vss vss vdd chp chn vcm1 vcm1 o1p o1n ib1 vcm1 core
+xelp cm inp electrode
+xeln cm inn electrode
+xcore vdd vss inp inn vdd vss vss vdd chp chn vcm1 vcm1 o1p o1n ib1 vcm1 core
 xota2 vdd vss vcm2 vcm2 o2p o2n ib2 vcm2 ota2
 vcm cm 0 {vdd/2}
 cl1 o1p vss 1p

@@ -8,6 +8,7 @@ GEMLINE-CHOPPER tone bench: one case of gain, electrode DC tolerance or low-rang
 .include build/xschem/bias.spice
 .include build/xschem/clkgen.spice
 .include spice/channel.spice
+.include benches/electrode.spice
 
 .param fsig=1k fchop=50k
 .param amp=100u vdc=0 rhi=1
@@ -32,13 +33,9 @@ vcm cm 0 {vdd/2}
 vsigp sp0 cm sin(0 {amp/2} {fsig})
 vdcp sp sp0 {vdc}
 vsign sn cm sin(0 {-amp/2} {fsig})
-rep sp inp 10meg
-rsp sp ep 10k
-cep ep inp 1.7n
-ren sn inn 10meg
-rsn sn en 10k
-cen en inn 1.7n
-.ic v(ep)={vdd/2+vdc} v(inp)={vdd/2+vdc-vcap} v(en)={vdd/2} v(inn)={vdd/2+vcap}
+xelp sp inp electrode
+xeln sn inn electrode
+.ic v(xelp.e)={vdd/2+vdc} v(inp)={vdd/2+vdc-vcap} v(xeln.e)={vdd/2} v(inn)={vdd/2+vcap}
 
 * CHANNEL AND LOAD
 xdut vdd vss inp inn outp outn clk pd range_hi channel
