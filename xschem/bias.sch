@@ -12,6 +12,7 @@ C {opin.sym} -400 -220 0 0 {name=p5 lab=ib2}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=vcm1}
 C {opin.sym} -400 -180 0 0 {name=p7 lab=vcm2}
 C {opin.sym} -400 -160 0 0 {name=p8 lab=vpr1}
+C {opin.sym} -400 -150 0 0 {name=p10 lab=vprn}
 C {opin.sym} -400 -140 0 0 {name=p9 lab=rdy}
 T {POWER-DOWN} -60 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MPDN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -236,7 +237,7 @@ C {lab_pin.sym} 680 1790 0 0 {name=l137 lab=ib2}
 C {lab_pin.sym} 680 1850 0 0 {name=l138 lab=vss}
 T {route to OTA2} 720 1800 0 0 0.2 0.2 {}
 T {COMMON-MODE DIVIDER} -60 1990 0 0 0.2 0.2 {}
-T {vcm1 at 5/12 and vcm2 at 4/12 of vdd: 0.45 V and 0.36 V at 1.08 V; OTA2's lower input common mode keeps its small tail out of triode} -60 2010 0 0 0.2 0.2 {}
+T {vcm1 and vcm2 at 3/12 of vdd (0.27 V at 1.08 V): the thick-oxide pairs need 0.64 V of Vsg at slow above their inputs} -60 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MSW l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 0 {name=l139 lab=top}
 C {lab_pin.sym} -20 2100 0 0 {name=l140 lab=pd}
@@ -269,18 +270,18 @@ C {lab_pin.sym} 680 2290 0 0 {name=l154 lab=t6}
 T {unit 100k, 1 uA} 720 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1020 2260 0 0 {name=RD6 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 2230 0 0 {name=l155 lab=t6}
-C {lab_pin.sym} 1020 2290 0 0 {name=l156 lab=vcm1}
+C {lab_pin.sym} 1020 2290 0 0 {name=l156 lab=t5}
 T {unit 100k, 1 uA} 1060 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2420 0 0 {name=RD5 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2390 0 0 {name=l157 lab=vcm1}
-C {lab_pin.sym} 0 2450 0 0 {name=l158 lab=vcm2}
+C {lab_pin.sym} 0 2390 0 0 {name=l157 lab=t5}
+C {lab_pin.sym} 0 2450 0 0 {name=l158 lab=t4}
 T {unit 100k, 1 uA} 40 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 340 2420 0 0 {name=RD4 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 2390 0 0 {name=l159 lab=vcm2}
-C {lab_pin.sym} 340 2450 0 0 {name=l160 lab=t3}
+C {lab_pin.sym} 340 2390 0 0 {name=l159 lab=t4}
+C {lab_pin.sym} 340 2450 0 0 {name=l160 lab=vcm1}
 T {unit 100k, 1 uA} 380 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 680 2420 0 0 {name=RD3 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 2390 0 0 {name=l161 lab=t3}
+C {lab_pin.sym} 680 2390 0 0 {name=l161 lab=vcm1}
 C {lab_pin.sym} 680 2450 0 0 {name=l162 lab=t2}
 T {unit 100k, 1 uA} 720 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1020 2420 0 0 {name=RD2 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -336,12 +337,12 @@ C {lab_pin.sym} 320 2960 0 0 {name=l192 lab=nr}
 C {lab_pin.sym} 360 2990 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 360 2960 0 0 {name=l194 lab=vss}
 T {stack 1:100, 10 nA} 400 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 2960 0 0 {name=MREP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 2960 0 0 {name=MREP l=2u w=0.6u ng=1 m=100 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 2990 0 0 {name=l195 lab=vpr1}
 C {lab_pin.sym} 660 2960 0 0 {name=l196 lab=vpr1}
 C {lab_pin.sym} 700 2930 0 0 {name=l197 lab=vcm1}
 C {lab_pin.sym} 700 2960 0 0 {name=l198 lab=vcm1}
-T {PR replica, body at source} 740 2940 0 0 0.2 0.2 {}
+T {PMOS PR replica: 100 copies of fb1's device, body at vcm1 as there, so the PR carries 1/100 of 8 nA} 740 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 2960 0 0 {name=CPR model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 2930 0 0 {name=l199 lab=vpr1}
 C {lab_pin.sym} 1020 2990 0 0 {name=l200 lab=vss}
@@ -439,3 +440,55 @@ C {sg13g2_pr/cap_cpara.sym} 0 3940 0 0 {name=CW6 model=cparasitic C=5f spicepref
 C {lab_pin.sym} 0 3910 0 0 {name=l255 lab=rdy}
 C {lab_pin.sym} 0 3970 0 0 {name=l256 lab=vss}
 T {route to logic} 40 3920 0 0 0.2 0.2 {}
+T {vcm2 filtered from vcm1; holds while settle1 loads vcm1} 1400 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 2100 0 0 {name=RVC2 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 2070 0 0 {name=l401 lab=vcm1}
+C {lab_pin.sym} 1400 2130 0 0 {name=l402 lab=vcm2}
+T {decoupling 1 pF: the settle T-network's 4.5 kOhm shunts load vcm1} 1400 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 2260 0 0 {name=CD1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2230 0 0 {name=l403 lab=vcm1}
+C {lab_pin.sym} 1400 2290 0 0 {name=l404 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1700 2260 0 0 {name=CD2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 2230 0 0 {name=l405 lab=vcm2}
+C {lab_pin.sym} 1700 2290 0 0 {name=l406 lab=vss}
+T {NMOS PR REPLICA} 1400 2690 0 0 0.2 0.2 {}
+T {PMOS stack 1:120 from pb, 8 nA} 1400 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2800 0 0 {name=MS1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2770 0 0 {name=l410 lab=vdd}
+C {lab_pin.sym} 1380 2800 0 0 {name=l411 lab=pb}
+C {lab_pin.sym} 1420 2830 0 0 {name=l412 lab=s1n}
+C {lab_pin.sym} 1420 2800 0 0 {name=l413 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2800 0 0 {name=MS2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 2770 0 0 {name=l414 lab=s1n}
+C {lab_pin.sym} 1680 2800 0 0 {name=l415 lab=pb}
+C {lab_pin.sym} 1720 2830 0 0 {name=l416 lab=s2n}
+C {lab_pin.sym} 1720 2800 0 0 {name=l417 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2800 0 0 {name=MS3 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2770 0 0 {name=l418 lab=s2n}
+C {lab_pin.sym} 1980 2800 0 0 {name=l419 lab=pb}
+C {lab_pin.sym} 2020 2830 0 0 {name=l420 lab=s3n}
+C {lab_pin.sym} 2020 2800 0 0 {name=l421 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2960 0 0 {name=MS4 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2930 0 0 {name=l422 lab=s3n}
+C {lab_pin.sym} 1380 2960 0 0 {name=l423 lab=pb}
+C {lab_pin.sym} 1420 2990 0 0 {name=l424 lab=s4n}
+C {lab_pin.sym} 1420 2960 0 0 {name=l425 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2960 0 0 {name=MS5 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 2930 0 0 {name=l426 lab=s4n}
+C {lab_pin.sym} 1680 2960 0 0 {name=l427 lab=pb}
+C {lab_pin.sym} 1720 2990 0 0 {name=l428 lab=s5n}
+C {lab_pin.sym} 1720 2960 0 0 {name=l429 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2960 0 0 {name=MS6 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2930 0 0 {name=l430 lab=s5n}
+C {lab_pin.sym} 1980 2960 0 0 {name=l431 lab=pb}
+C {lab_pin.sym} 2020 2990 0 0 {name=l432 lab=vprn}
+C {lab_pin.sym} 2020 2960 0 0 {name=l433 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3120 0 0 {name=MREPN l=4u w=0.15u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 3090 0 0 {name=l440 lab=vprn}
+C {lab_pin.sym} 1380 3120 0 0 {name=l441 lab=vprn}
+C {lab_pin.sym} 1420 3150 0 0 {name=l442 lab=vcm1}
+C {lab_pin.sym} 1420 3120 0 0 {name=l443 lab=vss}
+T {NMOS PR replica: 100 copies of fb1's device; its 8 nA into vcm1 offsets the PMOS replica's 8 nA out} 1460 3100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 3120 0 0 {name=CPRN model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 3090 0 0 {name=l444 lab=vprn}
+C {lab_pin.sym} 1700 3150 0 0 {name=l445 lab=vss}

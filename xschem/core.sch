@@ -75,34 +75,34 @@ C {lab_pin.sym} 220 430 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 180 400 0 0 {name=l38 lab=ib1}
 C {lab_pin.sym} 220 370 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 220 400 0 0 {name=l40 lab=vdd}
-T {input pair in halves for ABBA; 600u x 1u per side sets 1/f at 50 kHz, 50 uA each} 400 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M1A l=1u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair in halves for ABBA; thick oxide for no gate current, 2000u x 0.5u per side for 1/f at 50 kHz, 50 uA each, body on the tail} 400 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=M1A l=0.5u w=1000u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 430 0 0 {name=l41 lab=d1}
 C {lab_pin.sym} 380 400 0 0 {name=l42 lab=gp}
 C {lab_pin.sym} 420 370 0 0 {name=l43 lab=tail}
-C {lab_pin.sym} 420 400 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M1B l=1u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 400 0 0 {name=l44 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=M1B l=0.5u w=1000u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 430 0 0 {name=l45 lab=d1}
 C {lab_pin.sym} 580 400 0 0 {name=l46 lab=gp}
 C {lab_pin.sym} 620 370 0 0 {name=l47 lab=tail}
-C {lab_pin.sym} 620 400 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M2A l=1u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 400 0 0 {name=l48 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=M2A l=0.5u w=1000u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 430 0 0 {name=l49 lab=d2}
 C {lab_pin.sym} 780 400 0 0 {name=l50 lab=gn}
 C {lab_pin.sym} 820 370 0 0 {name=l51 lab=tail}
-C {lab_pin.sym} 820 400 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M2B l=1u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 400 0 0 {name=l52 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 400 0 0 {name=M2B l=0.5u w=1000u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 430 0 0 {name=l53 lab=d2}
 C {lab_pin.sym} 980 400 0 0 {name=l54 lab=gn}
 C {lab_pin.sym} 1020 370 0 0 {name=l55 lab=tail}
-C {lab_pin.sym} 1020 400 0 0 {name=l56 lab=vdd}
-T {loads 50 uA, long L keeps gm and 1/f low; RL makes them a diode for CM only} 400 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=ML1 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 400 0 0 {name=l56 lab=tail}
+T {loads 50 uA at L 2u, so M5 M6 saturate at the 0.3 V output common mode; RL makes them a diode for CM only} 400 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=ML1 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l57 lab=d1}
 C {lab_pin.sym} 380 600 0 0 {name=l58 lab=dcm}
 C {lab_pin.sym} 420 630 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=ML2 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=ML2 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l61 lab=d2}
 C {lab_pin.sym} 780 600 0 0 {name=l62 lab=dcm}
 C {lab_pin.sym} 820 630 0 0 {name=l63 lab=vss}
@@ -114,12 +114,12 @@ C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RL2 w=0.5u l=1923u model=rppd body=vss
 C {lab_pin.sym} 1000 570 0 0 {name=l67 lab=d2}
 C {lab_pin.sym} 1000 630 0 0 {name=l68 lab=dcm}
 T {second stage 15 uA: the same L as the loads, so the 5/16 ratio holds over corners} 0 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M5 l=8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M5 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l69 lab=o1p}
 C {lab_pin.sym} -20 800 0 0 {name=l70 lab=d1}
 C {lab_pin.sym} 20 830 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M6 l=8u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M6 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l73 lab=o1n}
 C {lab_pin.sym} 180 800 0 0 {name=l74 lab=d2}
 C {lab_pin.sym} 220 830 0 0 {name=l75 lab=vss}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1200 1030 0 0 {name=l114 lab=o1p}
 C {sg13g2_pr/cap_cmim.sym} 1400 1000 0 0 {name=CS2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 970 0 0 {name=l115 lab=vcms}
 C {lab_pin.sym} 1400 1030 0 0 {name=l116 lab=o1n}
-T {CMFB amplifier: 5 uA tails, 100 kOhm degeneration sets the CM loop crossover} 0 1170 0 0 0.2 0.2 {}
+T {CMFB amplifier: 5 uA tails, 30 kOhm degeneration: enough DC gain to hold the output common mode within 45 mV of vcm1 at slow} 0 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MTA l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l117 lab=tcma}
 C {lab_pin.sym} -20 1200 0 0 {name=l118 lab=ib1}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 220 1230 0 0 {name=l121 lab=tcmb}
 C {lab_pin.sym} 180 1200 0 0 {name=l122 lab=ib1}
 C {lab_pin.sym} 220 1170 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 220 1200 0 0 {name=l124 lab=vdd}
-C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=RDEG w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=RDEG w=0.5u l=58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1170 0 0 {name=l125 lab=tcma}
 C {lab_pin.sym} 400 1230 0 0 {name=l126 lab=tcmb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MA l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -227,6 +227,17 @@ C {lab_pin.sym} 1220 1230 0 0 {name=l147 lab=vcp}
 C {lab_pin.sym} 1180 1200 0 0 {name=l148 lab=vcp}
 C {lab_pin.sym} 1220 1170 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 1220 1200 0 0 {name=l150 lab=vdd}
+T {start-up pull-downs: off near the output common mode, they win over M7 M8 once the sensed common mode nears vdd, so the state with a starved pair cannot hold} 1400 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=MSU1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1170 0 0 {name=l301 lab=o1p}
+C {lab_pin.sym} 1380 1200 0 0 {name=l302 lab=vcms}
+C {lab_pin.sym} 1420 1230 0 0 {name=l303 lab=vss}
+C {lab_pin.sym} 1420 1200 0 0 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MSU2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=l305 lab=o1n}
+C {lab_pin.sym} 1580 1200 0 0 {name=l306 lab=vcms}
+C {lab_pin.sym} 1620 1230 0 0 {name=l307 lab=vss}
+C {lab_pin.sym} 1620 1200 0 0 {name=l308 lab=vss}
 T {ESTIMATED WIRE LOADS AND MIM BOTTOM PLATES} 0 1570 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l151 lab=chp}

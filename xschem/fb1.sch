@@ -12,6 +12,7 @@ C {iopin.sym} -400 -120 0 0 {name=p5 lab=o1p}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=o1n}
 C {ipin.sym} -400 -80 0 0 {name=p7 lab=settle1}
 C {ipin.sym} -400 -60 0 0 {name=p8 lab=vpr1}
+C {ipin.sym} -400 -50 0 0 {name=p12 lab=vprn}
 C {iopin.sym} -400 -40 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -20 0 0 {name=p10 lab=vss}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=vcm1}
@@ -29,27 +30,27 @@ C {lab_pin.sym} 400 30 0 0 {name=l6 lab=o1n}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CF2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=gn}
 C {lab_pin.sym} 600 30 0 0 {name=l8 lab=o1p}
-T {pseudo-resistors: gate at vpr1 tracks the replica in bias, about 0.5 GOhm for fHP1 near 3 kHz} 0 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPA1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pseudo-resistors: a PMOS on gp and an NMOS on the output in series, gates from the replicas in bias; whichever way the output swings, the device whose source sits at the input common mode caps the current near 80 pA, so the element is symmetric and bounded; about 0.7 GOhm near zero for fHP1 near 3 kHz} 0 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPA1 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l9 lab=gp}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=vpr1}
 C {lab_pin.sym} 20 170 0 0 {name=l11 lab=pm1}
-C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPB1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vcm1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MNB1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l13 lab=o1n}
-C {lab_pin.sym} 180 200 0 0 {name=l14 lab=vpr1}
+C {lab_pin.sym} 180 200 0 0 {name=l14 lab=vprn}
 C {lab_pin.sym} 220 170 0 0 {name=l15 lab=pm1}
-C {lab_pin.sym} 220 200 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MPA2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 200 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MPA2 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 230 0 0 {name=l17 lab=gn}
 C {lab_pin.sym} 380 200 0 0 {name=l18 lab=vpr1}
 C {lab_pin.sym} 420 170 0 0 {name=l19 lab=pm2}
-C {lab_pin.sym} 420 200 0 0 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MPB2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 200 0 0 {name=l20 lab=vcm1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MNB2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=l21 lab=o1p}
-C {lab_pin.sym} 580 200 0 0 {name=l22 lab=vpr1}
+C {lab_pin.sym} 580 200 0 0 {name=l22 lab=vprn}
 C {lab_pin.sym} 620 170 0 0 {name=l23 lab=pm2}
-C {lab_pin.sym} 620 200 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 620 200 0 0 {name=l24 lab=vss}
 T {settle1 inverter} 0 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l25 lab=settle1b}

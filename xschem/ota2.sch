@@ -24,17 +24,17 @@ C {lab_pin.sym} 220 30 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=ib2}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
-T {pair 20u x 1u: its 1/f at 1 kHz and its gate-current shot noise into the 2 pF input balance near this area} 400 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pair in thick oxide, 80u x 0.5u: no gate current for fb2's pseudo-resistors to carry; body on the tail} 400 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l9 lab=d1}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=gp}
 C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=tail}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l13 lab=d2}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=gn}
 C {lab_pin.sym} 620 -30 0 0 {name=l15 lab=tail}
-C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=tail}
 T {loads 5 uA, diode for CM through RL} 0 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=ML1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=d1}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1200 630 0 0 {name=l74 lab=op}
 C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CS2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 570 0 0 {name=l75 lab=vcms}
 C {lab_pin.sym} 1400 630 0 0 {name=l76 lab=on}
-T {CMFB amplifier: 2 uA tails, 200 kOhm degeneration} 0 770 0 0 0.2 0.2 {}
+T {CMFB amplifier: 2 uA tails, 60 kOhm degeneration} 0 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MTA l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l77 lab=tcma}
 C {lab_pin.sym} -20 800 0 0 {name=l78 lab=ib2}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 220 830 0 0 {name=l81 lab=tcmb}
 C {lab_pin.sym} 180 800 0 0 {name=l82 lab=ib2}
 C {lab_pin.sym} 220 770 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 220 800 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RDEG w=0.5u l=385u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RDEG w=0.5u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 770 0 0 {name=l85 lab=tcma}
 C {lab_pin.sym} 400 830 0 0 {name=l86 lab=tcmb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -165,6 +165,17 @@ C {lab_pin.sym} 1220 830 0 0 {name=l107 lab=vcp}
 C {lab_pin.sym} 1180 800 0 0 {name=l108 lab=vcp}
 C {lab_pin.sym} 1220 770 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 1220 800 0 0 {name=l110 lab=vdd}
+T {start-up pull-downs: off near the output common mode, they win over M7 M8 once the sensed common mode nears vdd, so the state with a starved pair cannot hold} 1400 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=MSU1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1170 0 0 {name=l301 lab=op}
+C {lab_pin.sym} 1380 1200 0 0 {name=l302 lab=vcms}
+C {lab_pin.sym} 1420 1230 0 0 {name=l303 lab=vss}
+C {lab_pin.sym} 1420 1200 0 0 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MSU2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=l305 lab=on}
+C {lab_pin.sym} 1580 1200 0 0 {name=l306 lab=vcms}
+C {lab_pin.sym} 1620 1230 0 0 {name=l307 lab=vss}
+C {lab_pin.sym} 1620 1200 0 0 {name=l308 lab=vss}
 T {ESTIMATED WIRE LOADS AND MIM BOTTOM PLATES} 0 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l111 lab=gp}
