@@ -277,8 +277,8 @@ set tpg [concat [rep $tgp ph1b] [rep $tgp ph2b]]
 set y [islands p [expr {$y + [below [llength $go]]}] 10 $sdo $go [list \
     [list $tgpw $TGP_L $tp1 $tpg] \
     [list $tgpw $TGP_L $tp2 $tpg] \
-    [list 5 1 {cma tcma cma} {vcms vcms}] \
-    [list 5 1 {cmb tcmb cmb} {vcm1 vcm1}] \
+    [list 10 1 {cma tcma} {vcms}] \
+    [list 10 1 {cmb tcmb} {vcm1}] \
     [list 10 2 {o1p vdd o1n} {vcp vcp}] \
     [list 3 2 {vcp vdd} {vcp}]]]
 set py2 [expr {$y + 0.6}]
