@@ -48,25 +48,16 @@ layout: $(BUILD)/layout/core.gds
 $(BUILD)/layout/core.gds: layout/core.tcl layout/finish.py
 	@mkdir -p $(@D)/magic
 	cd $(@D)/magic && rm -f core.gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) < /dev/null > magic.log 2>&1 \
-	  && test -s core.gds || { tail -n 20 $(@D)/magic/magic.log; exit 1; }
+	  && test -s core.gds || { tail -n 20 magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/finish.py $(@D)/magic/core.gds $@
 
 # FIGURES AND TESTS
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := tone modes psr noise pm startup logic
-JOBS ?= $(shell nproc)
-FIGURES := $(BUILD)/figures
 
-# signoff runs the benches side by side, one ngspice thread each, and exits 1 on a missed limit
-# as on a bench that measured nothing: only the second (a row 'not measured', or no row missed)
-# fails the build, so that every figure is printed, misses included.
 figures: netlists synth logic
-	@mkdir -p $(FIGURES)
-	@signoff sim signoff/channel.toml $(BENCHES) --corner tt -j $(JOBS) --out $(FIGURES)/sim \
-	  > $(FIGURES)/tt.log 2>&1; status=$$?; cat $(FIGURES)/tt.log; \
-	if [ $$status -ne 0 ] && { grep -q ', not measured' $(FIGURES)/tt.log || ! grep -q '^row .*, missed' $(FIGURES)/tt.log; }; then \
-	  echo "figures: a bench could not be measured (signoff exited with $$status)"; exit 1; fi
+	@for bench in $(BENCHES); do signoff sim signoff/channel.toml $$bench --corner tt || exit 1; done
 
 test: netlists synth logic
 	$(PYTHON) -m pytest -q tests
