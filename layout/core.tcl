@@ -13,7 +13,7 @@ set ML_L 2              ;# loads ML1, ML2 (16 um, two fingers)
 set M5_L 2              ;# second stage M5, M6 (5 um)
 set RL_L   1923         ;# loads RL1, RL2 (rppd, w 0.5)
 set RS_L   3850         ;# CMFB sense RS1, RS2
-set RDEG_L 192          ;# CMFB degeneration
+set RDEG_L 58           ;# CMFB degeneration
 set RZ_W 1 ; set RZ_L 5 ;# Miller zero resistors
 set RSEG   51           ;# longest rppd segment
 set CC_W 34             ;# Miller caps CC1, CC2 (square)
@@ -241,8 +241,8 @@ set y [expr {$ny0 + 0.6}]
 set go {dcm} ; set sdo {vss d1 d2}
 set y [islands n [expr {$y + [below 1]}] 8 $sdo $go [list \
     [list 8 $ML_L {d1 vss d2 vss d1} {dcm dcm dcm dcm}]]]
-# second stage M5, M6; chopper NMOS; CMFB mirrors MC, MN, MD
-set go {d1 d2 ph1 ph2 cma cmb} ; set sdo {vss o1p o1n inp inn chp chn cma vcp cmb}
+# second stage M5, M6; chopper NMOS; CMFB mirrors MC, MN, MD; start-up pull-downs MSU1, MSU2
+set go {d1 d2 ph1 ph2 cma cmb vcms} ; set sdo {vss o1p o1n inp inn chp chn cma vcp cmb}
 set tg1 [concat inp [rep [expr {$tgn / 2}] chp inp] [rep [expr {$tgn / 2}] chn inp]]
 set tg2 [concat inn [rep [expr {$tgn / 2}] chn inn] [rep [expr {$tgn / 2}] chp inn]]
 set tgg [concat [rep $tgn ph1] [rep $tgn ph2]]
@@ -251,7 +251,8 @@ set y [islands n [expr {$y + [below [llength $go]]}] 5 $sdo $go [list \
     [list $tgnw $TGN_L $tg1 $tgg] \
     [list $tgnw $TGN_L $tg2 $tgg] \
     [list 2 4 {cma vss vcp} {cma cma}] \
-    [list 2 4 {cmb vss} {cmb}]]]
+    [list 2 4 {cmb vss} {cmb}] \
+    [list 2 2 {o1p vss o1n} {vcms vcms}]]]
 # bleeders MW1, MW2 and their mirror MBW2
 set go {vbw} ; set sdo {vss o1p o1n vbw}
 set y [islands n [expr {$y + [below 1]}] 0.5 $sdo $go [list \
@@ -262,13 +263,12 @@ ring p vss $cx0 $ny0 $cx1 $ny1
 
 set py1 [expr {$ny1 + 1.0}]
 set y [expr {$py1 + 0.6}]
-# bias mirror: MTB and MBD, MTA and tail source MT, MBW1, MPU
+# bias mirror: MTB and MBD, MTA and tail source MT, MBW1
 set go {ib1} ; set sdo {vdd tail ib1 tcma tcmb vbw vcp}
 set y [islands p [expr {$y + [below 1]}] 5 $sdo $go [list \
     [list 5 1 {tcmb vdd ib1} {ib1 ib1}] \
     [list 5 1 [concat tcma vdd [rep 10 tail vdd]] [rep 21 ib1]] \
-    [list 1 1 {vbw vdd} {ib1}] \
-    [list 1 2 {vdd vcp} {ib1}]]]
+    [list 1 1 {vbw vdd} {ib1}]]]
 # chopper PMOS; CMFB pair MA, MB; second-stage sources M7, M8 and their diode MPD
 set go {ph1b ph2b vcms vcm1 vcp} ; set sdo {vdd inp inn chp chn cma tcma cmb tcmb o1p o1n vcp}
 set tp1 [concat inp [rep [expr {$tgp / 2}] chp inp] [rep [expr {$tgp / 2}] chn inp]]
