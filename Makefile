@@ -55,9 +55,18 @@ $(BUILD)/layout/core.gds: layout/core.tcl layout/finish.py
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := tone modes psr noise pm startup logic
+JOBS ?= $(shell nproc)
+FIGURES := $(BUILD)/figures
 
+# signoff runs the benches side by side, one ngspice thread each, and exits 1 on a missed limit
+# as on a bench that measured nothing: only the second (a row 'not measured', or no row missed)
+# fails the build, so that every figure is printed, misses included.
 figures: netlists synth logic
-	@for bench in $(BENCHES); do signoff sim signoff/channel.toml $$bench --corner tt || exit 1; done
+	@mkdir -p $(FIGURES)
+	@signoff sim signoff/channel.toml $(BENCHES) --corner tt -j $(JOBS) --out $(FIGURES)/sim \
+	  > $(FIGURES)/tt.log 2>&1; status=$$?; cat $(FIGURES)/tt.log; \
+	if [ $$status -ne 0 ] && { grep -q ', not measured' $(FIGURES)/tt.log || ! grep -q '^row .*, missed' $(FIGURES)/tt.log; }; then \
+	  echo "figures: a bench could not be measured (signoff exited with $$status)"; exit 1; fi
 
 test: netlists synth logic
 	$(PYTHON) -m pytest -q tests
