@@ -6,6 +6,11 @@ import subprocess
 # A run that prints any of these has failed, whatever it printed after
 ERRORS = re.compile(r"^\s*(error|fatal)\b|^warning from checkvalid|failed!|no such vector|simulation\(s\) aborted|"
                     r"timestep too small|mismatched xspice", re.I | re.M)
+# Newton, gmin stepping and source stepping have all failed, and ngspice goes on from a short
+# transient (10 us unless the deck's optran says otherwise): nodes fed only by pseudo-resistors stay
+# where that left them, so no figure may come from it. A deck that settles on purpose runs
+# `optran 0 0 0 STEP STOP 0`, which starts the same transient with no failed step before it.
+FALLBACK = re.compile(r"failed[ \t]*\r?\n(?:[ \t]*\r?\n)*[ \t]*Note: Transient op started", re.I)
 FACTS = {"accepted_points": re.compile(r"(?m)^\s*Accepted timepoints\s*=\s*(\d+)"),
          "analysis_s": re.compile(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)")}
 
@@ -21,11 +26,19 @@ def run(deck, log, timeout=1800):
     log.write_text(text)
     if done.returncode != 0:
         raise NgspiceError(f"ngspice exited with {done.returncode}; see {log}")
-    if found := ERRORS.search(text):
-        raise NgspiceError(f"ngspice: {text[found.start():].split(chr(10))[0].strip()}; see {log}")
-    if "Doing analysis at TEMP" not in text:
-        raise NgspiceError(f"the deck ran no analysis; see {log}")
+    check(text, log)
     return text
+
+
+def check(text, log=None):
+    """NgspiceError if the output shows an error or an operating point from the transient fallback."""
+    where = f"; see {log}" if log else ""
+    if found := ERRORS.search(text):
+        raise NgspiceError(f"ngspice: {text[found.start():].split(chr(10))[0].strip()}{where}")
+    if FALLBACK.search(text):
+        raise NgspiceError(f"ngspice: the operating point failed and fell back on a transient{where}")
+    if "Doing analysis at TEMP" not in text:
+        raise NgspiceError(f"the deck ran no analysis{where}")
 
 
 def facts(text):
