@@ -10,5 +10,5 @@ xclk vdd vss clk run ph1 ph1b ph2 ph2b clkgen
 xstage1 vdd vss inp inn ph1 ph1b ph2 ph2b settle1 o1p o1n ib1 vcm1 vpr1 vprn stage1
 xdemod vdd vss o1p o1n dp dn ph1 ph1b ph2 ph2b chop_out
 xlpf dp dn lp ln vss lpf
-xstage2 vdd vss lp ln outp outn settle2 rng ib2 vcm2 stage2
+xstage2 vdd vss lp ln outp outn settle2 rng ib2 vcm2 vpr1 vprn stage2
 .ends channel

@@ -228,12 +228,12 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l148 lab=vcp}
 C {lab_pin.sym} 1220 1170 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 1220 1200 0 0 {name=l150 lab=vdd}
 T {start-up pull-downs: off near the output common mode, they win over M7 M8 once the sensed common mode nears vdd, so the state with a starved pair cannot hold} 1400 1170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=MSU1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=MSU1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 0 {name=l301 lab=o1p}
 C {lab_pin.sym} 1380 1200 0 0 {name=l302 lab=vcms}
 C {lab_pin.sym} 1420 1230 0 0 {name=l303 lab=vss}
 C {lab_pin.sym} 1420 1200 0 0 {name=l304 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MSU2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MSU2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l305 lab=o1n}
 C {lab_pin.sym} 1580 1200 0 0 {name=l306 lab=vcms}
 C {lab_pin.sym} 1620 1230 0 0 {name=l307 lab=vss}

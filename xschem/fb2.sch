@@ -14,6 +14,9 @@ C {ipin.sym} -400 -80 0 0 {name=p7 lab=settle2}
 C {ipin.sym} -400 -60 0 0 {name=p8 lab=rng}
 C {iopin.sym} -400 -40 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -20 0 0 {name=p10 lab=vss}
+C {ipin.sym} -400 0 0 0 {name=p11 lab=vpr1}
+C {ipin.sym} -400 20 0 0 {name=p12 lab=vprn}
+C {ipin.sym} -400 40 0 0 {name=p13 lab=vcm2}
 T {unit 11u x 11u, 183 fF; Cin2 10 units} 0 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN1 model=cap_cmim w=11u l=11u m=10 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=gp}
@@ -34,7 +37,7 @@ C {lab_pin.sym} 800 30 0 0 {name=l10 lab=on}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CL2 model=cap_cmim w=11u l=11u m=9 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l11 lab=x2}
 C {lab_pin.sym} 1000 30 0 0 {name=l12 lab=op}
-T {range switches: TG to gp when rng = 0, idle units shorted to the output when rng = 1, so no off switch sees a DC drop from gp} 0 170 0 0 0.2 0.2 {}
+T {range switches: NMOS alone on gp, so no p+ junction to an n-well at vdd leaks into gp; idle units shorted to the output when rng = 1, so no off switch sees a DC drop from gp} 0 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l13 lab=rngb}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=rng}
@@ -45,26 +48,16 @@ C {lab_pin.sym} 20 430 0 0 {name=l17 lab=rngb}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=rng}
 C {lab_pin.sym} 20 370 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MR1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MR1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l21 lab=x1}
 C {lab_pin.sym} 180 200 0 0 {name=l22 lab=rngb}
 C {lab_pin.sym} 220 230 0 0 {name=l23 lab=gp}
 C {lab_pin.sym} 220 200 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MR1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 430 0 0 {name=l25 lab=x1}
-C {lab_pin.sym} 180 400 0 0 {name=l26 lab=rng}
-C {lab_pin.sym} 220 370 0 0 {name=l27 lab=gp}
-C {lab_pin.sym} 220 400 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MR2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MR2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l29 lab=x2}
 C {lab_pin.sym} 380 200 0 0 {name=l30 lab=rngb}
 C {lab_pin.sym} 420 230 0 0 {name=l31 lab=gn}
 C {lab_pin.sym} 420 200 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MR2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 430 0 0 {name=l33 lab=x2}
-C {lab_pin.sym} 380 400 0 0 {name=l34 lab=rng}
-C {lab_pin.sym} 420 370 0 0 {name=l35 lab=gn}
-C {lab_pin.sym} 420 400 0 0 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MG1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l37 lab=x1}
 C {lab_pin.sym} 580 200 0 0 {name=l38 lab=rng}
@@ -85,58 +78,18 @@ C {lab_pin.sym} 820 430 0 0 {name=l101 lab=x2}
 C {lab_pin.sym} 780 400 0 0 {name=l102 lab=rngb}
 C {lab_pin.sym} 820 370 0 0 {name=l103 lab=op}
 C {lab_pin.sym} 820 400 0 0 {name=l104 lab=vdd}
-T {pseudo-resistors at Vgs = 0 with bulk at vdd: hundreds of GOhm for fHP2 below 5 Hz} 0 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPA1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l45 lab=gp}
-C {lab_pin.sym} -20 600 0 0 {name=l46 lab=pm1}
-C {lab_pin.sym} 20 570 0 0 {name=l47 lab=pm1}
-C {lab_pin.sym} 20 600 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MPB1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 630 0 0 {name=l49 lab=on}
-C {lab_pin.sym} 180 600 0 0 {name=l50 lab=pm1}
-C {lab_pin.sym} 220 570 0 0 {name=l51 lab=pm1}
-C {lab_pin.sym} 220 600 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPA2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 630 0 0 {name=l53 lab=gn}
-C {lab_pin.sym} 380 600 0 0 {name=l54 lab=pm2}
-C {lab_pin.sym} 420 570 0 0 {name=l55 lab=pm2}
-C {lab_pin.sym} 420 600 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MPB2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 630 0 0 {name=l57 lab=op}
-C {lab_pin.sym} 580 600 0 0 {name=l58 lab=pm2}
-C {lab_pin.sym} 620 570 0 0 {name=l59 lab=pm2}
-C {lab_pin.sym} 620 600 0 0 {name=l60 lab=vdd}
-T {settle2 inverter and S2 straight across Cf2: OTA2 is stable as a follower} 0 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l61 lab=settle2b}
-C {lab_pin.sym} -20 800 0 0 {name=l62 lab=settle2}
-C {lab_pin.sym} 20 830 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 20 800 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 0 {name=l65 lab=settle2b}
-C {lab_pin.sym} -20 1000 0 0 {name=l66 lab=settle2}
-C {lab_pin.sym} 20 970 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 20 1000 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MS1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pseudo-resistors: fb1's bounded PMOS-NMOS element, longer, at a quarter of its current, from gp to a 1/101 tap of the output, so the feedback resistance is 101 times its 3 GOhm for fHP2 near 6 Hz, while gp's own leakage sees only the 3 GOhm} 0 570 0 0 0.2 0.2 {}
+T {S2 straight across Cf2, NMOS alone for the same reason: OTA2 is stable as a follower} 0 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MS1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l69 lab=gp}
 C {lab_pin.sym} 180 800 0 0 {name=l70 lab=settle2}
 C {lab_pin.sym} 220 830 0 0 {name=l71 lab=on}
 C {lab_pin.sym} 220 800 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MS1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1030 0 0 {name=l73 lab=gp}
-C {lab_pin.sym} 180 1000 0 0 {name=l74 lab=settle2b}
-C {lab_pin.sym} 220 970 0 0 {name=l75 lab=on}
-C {lab_pin.sym} 220 1000 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l77 lab=gn}
 C {lab_pin.sym} 380 800 0 0 {name=l78 lab=settle2}
 C {lab_pin.sym} 420 830 0 0 {name=l79 lab=op}
 C {lab_pin.sym} 420 800 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MS2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1030 0 0 {name=l81 lab=gn}
-C {lab_pin.sym} 380 1000 0 0 {name=l82 lab=settle2b}
-C {lab_pin.sym} 420 970 0 0 {name=l83 lab=op}
-C {lab_pin.sym} 420 1000 0 0 {name=l84 lab=vdd}
 T {MIM BOTTOM PLATES} 0 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=36f spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l89 lab=ip}
@@ -150,3 +103,36 @@ C {lab_pin.sym} 200 1230 0 0 {name=l94 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 1200 0 0 {name=CW4 model=cparasitic C=33f spiceprefix=X}
 C {lab_pin.sym} 300 1170 0 0 {name=l95 lab=op}
 C {lab_pin.sym} 300 1230 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPA1 l=8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l500 lab=gp}
+C {lab_pin.sym} -20 600 0 0 {name=l501 lab=vpr1}
+C {lab_pin.sym} 20 570 0 0 {name=l502 lab=pm1}
+C {lab_pin.sym} 20 600 0 0 {name=l503 lab=vcm2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MNB1 l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 630 0 0 {name=l504 lab=t1}
+C {lab_pin.sym} 180 600 0 0 {name=l505 lab=vprn}
+C {lab_pin.sym} 220 570 0 0 {name=l506 lab=pm1}
+C {lab_pin.sym} 220 600 0 0 {name=l507 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPA2 l=8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 630 0 0 {name=l508 lab=gn}
+C {lab_pin.sym} 380 600 0 0 {name=l509 lab=vpr1}
+C {lab_pin.sym} 420 570 0 0 {name=l510 lab=pm2}
+C {lab_pin.sym} 420 600 0 0 {name=l511 lab=vcm2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNB2 l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 0 {name=l512 lab=t2}
+C {lab_pin.sym} 580 600 0 0 {name=l513 lab=vprn}
+C {lab_pin.sym} 620 570 0 0 {name=l514 lab=pm2}
+C {lab_pin.sym} 620 600 0 0 {name=l515 lab=vss}
+T {output taps: 1 MOhm from each output and 10 kOhm to the chain middle, so each tap sits 1/101 of its output's swing from the output common mode and no current flows into vcm2} 800 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RT1 w=0.5u l=1923u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 570 0 0 {name=l520 lab=on}
+C {lab_pin.sym} 800 630 0 0 {name=l521 lab=t1}
+C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RB1 w=0.5u l=19.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 570 0 0 {name=l522 lab=t1}
+C {lab_pin.sym} 1000 630 0 0 {name=l523 lab=tc}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RT2 w=0.5u l=1923u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 570 0 0 {name=l524 lab=op}
+C {lab_pin.sym} 1200 630 0 0 {name=l525 lab=t2}
+C {sg13g2_pr/rppd.sym} 1400 600 0 0 {name=RB2 w=0.5u l=19.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 570 0 0 {name=l526 lab=t2}
+C {lab_pin.sym} 1400 630 0 0 {name=l527 lab=tc}

@@ -1,0 +1,56 @@
+GEMLINE-CHOPPER dcpath bench: DC paths of both OTA inputs, settled from power-up, and the pseudo-resistors
+.include spice/stage1.spice
+.include spice/stage2.spice
+.include benches/electrode.spice
+
+* The channel powers up from zero (uic) with the choppers held in phase 1. The settle switches
+* close for the first 200 us and 300 us, as after a reset, and then every OTA input holds its
+* DC level through its pseudo-resistors alone for 60 ms, about five times the slowest of their
+* time constants (gp of stage 1: about 13 pF on 0.8 GOhm at tt). Figures at 60 ms, drift
+* against 30 ms.
+
+* SUPPLY, BIAS CELL, CONTROL
+vsup vsrc 0 pwl(0 0 10u {vdd})
+rsup vsrc vdd 1
+vss vss 0 0
+vpd pd 0 0
+xbias vdd vss pd ib1 ib2 vcm1 vcm2 vpr1 vprn rdy bias
+vph1 ph1 0 pwl(0 0 10u {vdd})
+vph1b ph1b 0 0
+vph2 ph2 0 0
+vph2b ph2b 0 pwl(0 0 10u {vdd})
+vsettle1 settle1 0 pwl(0 0 10u {vdd} 200u {vdd} 201u 0)
+vsettle2 settle2 0 pwl(0 0 10u {vdd} 300u {vdd} 301u 0)
+vrng rng 0 pwl(0 0 10u {vdd})
+
+* CHANNEL SIGNAL PATH
+vcm cm 0 pwl(0 0 10u {vdd/2})
+xelp cm inp electrode
+xeln cm inn electrode
+xstage1 vdd vss inp inn ph1 ph1b ph2 ph2b settle1 o1p o1n ib1 vcm1 vpr1 vprn stage1
+xdemod vdd vss o1p o1n dp dn ph1 ph1b ph2 ph2b chop_out
+xlpf dp dn lp ln vss lpf
+xstage2 vdd vss lp ln o2p o2n settle2 rng ib2 vcm2 vpr1 vprn stage2
+clp o2p vss 2p
+cln o2n vss 2p
+
+.tran 1m 60m 0 2m uic
+.meas tran in1_mv find par('1000*(v(xstage1.gp)-(v(o1p)+v(o1n))/2)') at=60m
+.meas tran in1n_mv find par('1000*(v(xstage1.gn)-(v(o1p)+v(o1n))/2)') at=60m
+.meas tran in2_mv find par('1000*(v(xstage2.gp)-(v(o2p)+v(o2n))/2)') at=60m
+.meas tran in2n_mv find par('1000*(v(xstage2.gn)-(v(o2p)+v(o2n))/2)') at=60m
+.meas tran half1_mv find par('1000*(v(xstage1.gp)-(v(o1p)+v(o1n))/2)') at=30m
+.meas tran half2_mv find par('1000*(v(xstage2.gp)-(v(o2p)+v(o2n))/2)') at=30m
+.meas tran cm1_mv find par('1000*((v(o1p)+v(o1n))/2-v(vcm1))') at=60m
+.meas tran cm2_mv find par('1000*((v(o2p)+v(o2n))/2-v(vcm2))') at=60m
+.meas tran out1_mv find par('1000*(v(o1p)-v(o1n))') at=60m
+.meas tran out2_mv find par('1000*(v(o2p)-v(o2n))') at=60m
+
+.control
+run
+let drift1_mv = in1_mv - half1_mv
+let drift2_mv = in2_mv - half2_mv
+print drift1_mv drift2_mv
+rusage all
+.endc
+.end
