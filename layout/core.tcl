@@ -11,6 +11,7 @@ set TGN_W 20 ; set TGN_L 0.3  ; set TGN_NF 4    ;# chopper NMOS
 set TGP_W 40 ; set TGP_L 0.13 ; set TGP_NF 8    ;# chopper PMOS
 set ML_L 2              ;# loads ML1, ML2 (16 um, two fingers)
 set M5_L 2              ;# second stage M5, M6 (5 um)
+set MSU_W 1 ; set MSU_L 4 ;# start-up pull-downs MSU1, MSU2
 set RL_L   1923         ;# loads RL1, RL2 (rppd, w 0.5)
 set RS_L   3850         ;# CMFB sense RS1, RS2
 set RDEG_L 58           ;# CMFB degeneration
@@ -252,7 +253,7 @@ set y [islands n [expr {$y + [below [llength $go]]}] 5 $sdo $go [list \
     [list $tgnw $TGN_L $tg2 $tgg] \
     [list 2 4 {cma vss vcp} {cma cma}] \
     [list 2 4 {cmb vss} {cmb}] \
-    [list 2 2 {o1p vss o1n} {vcms vcms}]]]
+    [list $MSU_W $MSU_L {o1p vss o1n} {vcms vcms}]]]
 # bleeders MW1, MW2 and their mirror MBW2
 set go {vbw} ; set sdo {vss o1p o1n vbw}
 set y [islands n [expr {$y + [below 1]}] 0.5 $sdo $go [list \

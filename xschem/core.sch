@@ -238,37 +238,3 @@ C {lab_pin.sym} 1620 1170 0 0 {name=l305 lab=o1n}
 C {lab_pin.sym} 1580 1200 0 0 {name=l306 lab=vcms}
 C {lab_pin.sym} 1620 1230 0 0 {name=l307 lab=vss}
 C {lab_pin.sym} 1620 1200 0 0 {name=l308 lab=vss}
-T {ESTIMATED WIRE LOADS AND MIM BOTTOM PLATES} 0 1570 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=l151 lab=chp}
-C {lab_pin.sym} 0 1630 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 1600 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 100 1570 0 0 {name=l153 lab=chn}
-C {lab_pin.sym} 100 1630 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1600 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 1570 0 0 {name=l155 lab=gp}
-C {lab_pin.sym} 200 1630 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1600 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 1570 0 0 {name=l157 lab=gn}
-C {lab_pin.sym} 300 1630 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1600 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 1570 0 0 {name=l159 lab=o1p}
-C {lab_pin.sym} 400 1630 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 1600 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 500 1570 0 0 {name=l161 lab=o1n}
-C {lab_pin.sym} 500 1630 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1600 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1570 0 0 {name=l163 lab=d1}
-C {lab_pin.sym} 600 1630 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 1600 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 1570 0 0 {name=l165 lab=d2}
-C {lab_pin.sym} 700 1630 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1600 0 0 {name=CW9 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 800 1570 0 0 {name=l167 lab=tail}
-C {lab_pin.sym} 800 1630 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 1600 0 0 {name=CW10 model=cparasitic C=35f spiceprefix=X}
-C {lab_pin.sym} 900 1570 0 0 {name=l169 lab=z1}
-C {lab_pin.sym} 900 1630 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1600 0 0 {name=CW11 model=cparasitic C=35f spiceprefix=X}
-C {lab_pin.sym} 1000 1570 0 0 {name=l171 lab=z2}
-C {lab_pin.sym} 1000 1630 0 0 {name=l172 lab=vss}
