@@ -1,271 +1,239 @@
+"""Loop gains and phase margins from the ac runs that benches/pm.sp writes.
+
+Run as `python3 -m gemline.pm` with SIGNOFF_DIR naming the run folder, after the deck.
+"""
+
+import math
 import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import ngspice
 
-# DM loops: Middlebrook's double injection at the OTA's output pins, T = (Tv*Ti - 1)/(Tv + Ti + 2).
-# CM loops: a 0 V source with ac 1 in series with the gate of the CMFB amplifier's vcms input,
-# T = -v(vcms)/v(gate). The plain-deck way, T = H/(1 - H) with H = v(vcms)/v(vcm) from ac on the
-# reference, needs an error amplifier whose two inputs act alike; this one's do not (its pair is
-# degenerated and unbalanced by the CM error), and H/(1 - H) misses by tens of degrees.
-# A0 and GBW: the OTA's open-loop gain with its load, A ZL/(ZL + Zo), where the two injection runs
-# give A and Zo from v(x) = A v(g) - Zo i(out) and ZL = v(o)/i(load); GBW = A0 x f-3dB.
-SURROUNDING = ["fb1", "chop_out", "lpf", "fb2", "ota2"]
-LOOPS = ["ota1", "ota2_hi", "ota2_lo", "cm1", "cm2_hi", "cm2_lo"]
-MODES = ["normal", "settle"]
-
-DECK = """\
-* stage: 1 OTA1, 2 OTA2; kind: 1 voltage injection, 2 current injection, 3 CM injection
-.param settle=0 rhi=1 stage=1 kind=1
-.param vinj1={0.5*(kind==1)*(stage==1)} iinj1={0.5*(kind==2)*(stage==1)} cinj1={(kind==3)*(stage==1)}
-.param vinj2={0.5*(kind==1)*(stage==2)} iinj2={0.5*(kind==2)*(stage==2)} cinj2={(kind==3)*(stage==2)}
-
-* SUPPLY AND CHOPPERS HELD IN PHASE 1
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-vph1 ph1 0 {vdd}
-vph1b ph1b 0 0
-vph2 ph2 0 0
-vph2b ph2b 0 {vdd}
-vsettle1 settle1 0 {settle*vdd}
-vsettle2 settle2 0 {settle*vdd}
-vrng rng 0 {rhi*vdd}
-
-* IDEAL BIAS
-iib1 ib1 vss 5u
-iib2 ib2 vss 2u
-vcm1 vcm1 0 {vdd*5/12}
-vcm2 vcm2 0 {vdd*4/12}
-* PR gate from a replica, body at vdd as in fb1
-xmpr vpr1 vpr1 vcm1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-ipr vpr1 vss 10n
-
-* ELECTRODES
-vel el 0 {vdd/2}
-rep el inp 10meg
-rsp el ep 10k
-cep ep inp 1.7n
-ren el inn 10meg
-rsn el en 10k
-cen en inn 1.7n
-
-* STAGE 1, LOOP BROKEN AT THE CORE'S OUTPUT PINS
-xcore vdd vss inp inn ph1 ph1b ph2 ph2b chp chn g1p g1n a1p a1n ib1 vcm1 core
-va1p a1p x1p 0
-va1n a1n x1n 0
-ii1p 0 x1p dc 0 ac {iinj1}
-ii1n 0 x1n dc 0 ac {iinj1} 180
-vi1p o1p x1p dc 0 ac {vinj1}
-vi1n o1n x1n dc 0 ac {vinj1} 180
-xfb1 chp chn g1p g1n o1p o1n settle1 vpr1 vdd vss vcm1 fb1
-
-* LOAD OF STAGE 1
-xdemod vdd vss o1p o1n dp dn ph1 ph1b ph2 ph2b chop_out
-xlpf dp dn lp ln vss lpf
-
-* STAGE 2 WITH ITS OWN BIAS, LOOP BROKEN AT THE OTA'S OUTPUT PINS
-xfb2 lp ln g2p g2n o2p o2n settle2 rng vdd vss fb2
-xota2 vdd vss g2p g2n a2p a2n ib2 vcm2 ota2
-va2p a2p x2p 0
-va2n a2n x2n 0
-ii2p 0 x2p dc 0 ac {iinj2}
-ii2n 0 x2n dc 0 ac {iinj2} 180
-vi2p o2p x2p dc 0 ac {vinj2}
-vi2n o2n x2n dc 0 ac {vinj2} 180
-cl2p o2p vss 2p
-cl2n o2n vss 2p
-
-.control
-* loop: 1 OTA1, 2 OTA2 high range, 3 OTA2 low range, 4 CM1, 5 CM2 high range, 6 CM2 low range
-foreach k 1 2 3 4 5 6
-  set stage = 2
-  set ota = xota2
-  set rhi = 1
-  set cm = 0
-  if $k = 1
-    set loop = ota1
-    set stage = 1
-    set ota = xcore
-  end
-  if $k = 2
-    set loop = ota2_hi
-  end
-  if $k = 3
-    set loop = ota2_lo
-    set rhi = 0
-  end
-  if $k = 4
-    set loop = cm1
-    set stage = 1
-    set ota = xcore
-    set cm = 1
-  end
-  if $k = 5
-    set loop = cm2_hi
-    set cm = 1
-  end
-  if $k = 6
-    set loop = cm2_lo
-    set rhi = 0
-    set cm = 1
-  end
-  alterparam stage=$stage
-  alterparam rhi=$rhi
-  foreach settle 0 1
-    set mode = normal
-    if $settle = 1
-      set mode = settle
-    end
-    alterparam settle=$settle
-    if $cm = 1
-      alterparam kind=3
-      reset
-      ac dec 40 1 10g
-      let t = -v({$ota}.vcms)/v({$ota}.vcms_gate)
-    else
-      alterparam kind=1
-      reset
-      ac dec 40 1 10g
-      let tv = -(v(x{$stage}p) - v(x{$stage}n))/(v(o{$stage}p) - v(o{$stage}n))
-      set vplot = $curplot
-      alterparam kind=2
-      reset
-      ac dec 40 1 10g
-      let ti = (i(va{$stage}p) - i(va{$stage}n))/(i(vi{$stage}p) - i(vi{$stage}n))
-      let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
-    end
-    let tmag = mag(t)
-    let tph = 180/pi*cph(t)
-    let {$loop}_{$mode}_t0_db = db(t[0])
-    let {$loop}_{$mode}_t0_deg = tph[0]
-    print {$loop}_{$mode}_t0_db {$loop}_{$mode}_t0_deg
-    meas ac {$loop}_{$mode}_fc_hz when tmag=1 fall=1
-    meas ac {$loop}_{$mode}_last_hz when tmag=1 fall=last
-    let fc = {$loop}_{$mode}_fc_hz
-    let flast = {$loop}_{$mode}_last_hz
-    meas ac {$loop}_{$mode}_phase find tph at=$&fc
-    meas ac {$loop}_{$mode}_last_phase find tph at=$&flast
-    let above = tmag gt 1
-    let points = length(above)
-    let {$loop}_{$mode}_crossings = mean(abs(above[1,points-1] - above[0,points-2]))*(points - 1)
-    print {$loop}_{$mode}_crossings
-    if $k < 3 and $settle = 0
-      let vx1 = {$vplot}.v(x{$stage}p) - {$vplot}.v(x{$stage}n)
-      let vg1 = {$vplot}.v(g{$stage}p) - {$vplot}.v(g{$stage}n)
-      let io1 = {$vplot}.i(va{$stage}p) - {$vplot}.i(va{$stage}n)
-      let vx2 = v(x{$stage}p) - v(x{$stage}n)
-      let vg2 = v(g{$stage}p) - v(g{$stage}n)
-      let io2 = i(va{$stage}p) - i(va{$stage}n)
-      let gain = (vx1*io2 - vx2*io1)/(vg1*io2 - vg2*io1)
-      let zout = (gain*vg1 - vx1)/io1
-      let zload = -vx2/(i(vi{$stage}p) - i(vi{$stage}n))
-      let adb = db(gain*zload/(zload + zout))
-      let ota{$stage}_a0_db = adb[0]
-      let a3db = adb[0] - 3.0103
-      meas ac ota{$stage}_f3db_hz when adb=$&a3db fall=1
-      meas ac ota{$stage}_unity_hz when adb=0 fall=1
-      print ota{$stage}_a0_db
-    end
-  end
-end
-echo done
-.endc
-"""
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MODES = ("normal", "settle")
+RANGES = ("hi", "lo")
+# run of the deck that drives each injection, by stage
+RUNS = {1: {"dmv": 1, "dmi": 2, "cms": 3, "cmo": 4}, 2: {"dmv": 3, "dmi": 4, "cms": 1, "cmo": 2}}
+SIGNALS = ("vx", "vo", "vg", "ia", "ii", "oc", "sc")
+SENSE_A = 1.0                 # ac current into the common-mode sense node
+OUTPUT_CM_A = 2.0             # ac current into the outputs in common mode, 1 A into each
 
 
-def fail(message):
-    print(f"pm: {message}", file=sys.stderr)
-    sys.exit(1)
+class LoopError(Exception):
+    """An ac record or a loop gain that gives no margin."""
 
 
-def with_injection(netlist):
-    """The cells with a 0 V ac source between vcms and the gate of the CMFB pair's vcms device, in core and ota2."""
-    lines, cell, found = [], None, {}
-    for line in netlist.split("\n"):
-        words = line.split()
-        first = words[0].lower() if words else ""
-        if first == ".subckt":
-            cell = words[1].lower()
-        elif first == ".ends":
-            cell = None
-        # the device is found by its nets: a PMOS whose gate is vcms
-        if cell in ("core", "ota2") and first[:1] in ("x", "m") and len(words) > 5 and re.fullmatch(r"vcms(__\w+)?", words[2].lower()) \
-                and re.search(r"pmos", line, re.I):
-            stage = 1 if cell == "core" else 2
-            words[2] = "vcms_gate"
-            lines += [" ".join(words), f"vcms_inject vcms_gate {line.split()[2]} dc 0 ac {{cinj{stage}}}"]
-            found[cell] = found.get(cell, 0) + 1
-            continue
-        lines.append(line)
-    for cell in ("core", "ota2"):
-        if found.get(cell) != 1:
-            fail(f"found {found.get(cell, 0)} PMOS with gate vcms in subckt {cell}, not one")
-    return "\n".join(lines)
+def read_ac(path):
+    """Frequency and the complex signals of one run (columns NAME_re, NAME_im); fail on any fault."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise LoopError(f"{path}: cannot read ({error})") from None
+    if len(lines) < 3:
+        raise LoopError(f"{path}: no ac data")
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "frequency":
+        raise LoopError(f"{path}: first column is '{names[0]}', not frequency")
+    if any(len(row) != len(names) for row in lines[1:]):
+        raise LoopError(f"{path}: a row does not have the header's {len(names)} columns")
+    try:
+        data = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise LoopError(f"{path}: a field is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise LoopError(f"{path}: NaN or inf in the data (the simulation failed?)")
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise LoopError(f"{path}: frequency does not rise from above 0 Hz")
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    signals = {}
+    for name in {name.rsplit("_", 1)[0] for name in names[1:]}:
+        if f"{name}_re" not in columns or f"{name}_im" not in columns:
+            raise LoopError(f"{path}: {name} lacks its real or imaginary column")
+        signals[name] = columns[f"{name}_re"] + 1j * columns[f"{name}_im"]
+    return frequency, signals
+
+
+def middlebrook(tv, ti):
+    """Loop gain from the voltage and current injection ratios at one break."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def differential_loop(voltage_run, current_run):
+    """Tv = -vx/vo with the series voltage injected, Ti = ia/ii with the shunt current injected."""
+    tv = -voltage_run["vx"] / voltage_run["vo"]
+    ti = current_run["ia"] / current_run["ii"]
+    return middlebrook(tv, ti)
+
+
+def common_mode_loop(sense_run, output_run):
+    """Loop gain of the common-mode feedback, broken at the gate of its error amplifier.
+
+    The sense node s joins the sense network (admittance Ys to the output common mode o) and the
+    gate (Yg to ground). With a current i into s, and a common-mode current j into the outputs,
+    the rest of the circuit obeys o = G s + Z ix, where ix is the current that enters the outputs
+    from the sense network. The second run gives rho = Ys/(Ys + Yg) = s/o, the first gives Ys,
+    and the two solve for G and Z. Broken at the gate and loaded there by Yg, the loop returns
+    T = -rho G / (1 + Z Ys (1 - rho)).
+    """
+    s_a, o_a = sense_run["sc"], sense_run["oc"]
+    s_b, o_b = output_run["sc"], output_run["oc"]
+    rho = s_b / o_b
+    ys = SENSE_A / (s_a / rho - o_a)
+    # [s_a, Ys (s_a - o_a); s_b, Ys (s_b - o_b) + j] [G; Z] = [o_a; o_b]
+    a11, a12 = s_a, ys * (s_a - o_a)
+    a21, a22 = s_b, ys * (s_b - o_b) + OUTPUT_CM_A
+    determinant = a11 * a22 - a12 * a21
+    if np.any(determinant == 0):
+        raise LoopError("the common-mode runs do not determine the loop (singular)")
+    gain = (o_a * a22 - a12 * o_b) / determinant
+    impedance = (a11 * o_b - a21 * o_a) / determinant
+    return -rho * gain / (1 + impedance * ys * (1 - rho))
+
+
+def open_loop_gain(voltage_run, current_run):
+    """The OTA's gain with its load, A ZL/(ZL + Zo), from v(x) = A v(g) - Zo i(out) in both runs."""
+    vx1, vg1, io1 = voltage_run["vx"], voltage_run["vg"], voltage_run["ia"]
+    vx2, vg2, io2 = current_run["vx"], current_run["vg"], current_run["ia"]
+    gain = (vx1 * io2 - vx2 * io1) / (vg1 * io2 - vg2 * io1)
+    output = (gain * vg1 - vx1) / io1
+    load = -vx2 / current_run["ii"]
+    return gain * load / (load + output)
+
+
+def _crossing(frequency, values, level, start=0):
+    """Log-interpolated frequency where values first fall through level at or after index start."""
+    for index in range(start, len(values) - 1):
+        if values[index] >= level > values[index + 1]:
+            share = (values[index] - level) / (values[index] - values[index + 1])
+            return index, math.exp(math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index]))
+    return None, None
+
+
+def margin(frequency, loop):
+    """Phase margin in degrees at the worst fall of |T| through 1, the first such frequency, the
+    number of crossings of 0 dB and T at the first frequency; LoopError for positive feedback at
+    low frequency or a loop gain that never falls through 1."""
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    t0_db, t0_deg = 20 * math.log10(magnitude[0]), float(phase[0])
+    # below the pseudo-resistors' corner an AC-coupled loop may start under 0 dB at about +90 deg
+    if abs(t0_deg) > 90:
+        raise LoopError(f"positive feedback at {frequency[0]:g} Hz: T = {t0_db:.1f} dB at {t0_deg:.0f} deg")
+    above = magnitude >= 1
+    crossings = int(np.count_nonzero(above[1:] != above[:-1]))
+    margins, first = [], None
+    start = 0
+    while True:
+        index, crossing = _crossing(frequency, magnitude, 1.0, start)
+        if index is None:
+            break
+        share = math.log(crossing / frequency[index]) / math.log(frequency[index + 1] / frequency[index])
+        margins.append(180 + phase[index] + share * (phase[index + 1] - phase[index]))
+        first = crossing if first is None else first
+        start = index + 1
+    if not margins:
+        raise LoopError(f"|T| never falls through 1 between {frequency[0]:g} and {frequency[-1]:g} Hz")
+    return min(margins), first, crossings, t0_db
+
+
+def bandwidth(frequency, gain):
+    """A0 in dB at the first frequency, GBW = A0 x f(-3 dB) and the unity-gain frequency, in Hz."""
+    decibels = 20 * np.log10(np.abs(gain))
+    a0 = float(decibels[0])
+    _, corner = _crossing(frequency, decibels, a0 - 10 * math.log10(2))
+    _, unity = _crossing(frequency, decibels, 0.0)
+    if corner is None or unity is None:
+        raise LoopError("the open-loop gain has no -3 dB or unity-gain frequency in the sweep")
+    return a0, 10 ** (a0 / 20) * corner, unity
+
+
+def figures(folder):
+    """Every figure of the bench from the deck's files in folder, locked rows first."""
+    runs, frequency = {}, None
+    for mode in MODES:
+        for band in RANGES:
+            for number in range(1, 5):
+                path = folder / f"pm_{mode}_{band}_{number}.txt"
+                if not path.is_file():
+                    raise LoopError(f"{path}: missing (the deck did not write it)")
+                found, signals = read_ac(path)
+                if frequency is None:
+                    frequency = found
+                elif len(found) != len(frequency) or not np.allclose(found, frequency):
+                    raise LoopError(f"{path}: another frequency sweep than the other runs")
+                for stage in (1, 2):
+                    wanted = {f"{name}{stage}" for name in SIGNALS}
+                    if not wanted <= set(signals):
+                        raise LoopError(f"{path}: missing {' '.join(sorted(wanted - set(signals)))}")
+                    runs[mode, band, number, stage] = {name: signals[f"{name}{stage}"] for name in SIGNALS}
+
+    values, unstable = {}, []
+    for mode in MODES:
+        for band in RANGES:
+            for stage in (1, 2):
+                run = {kind: runs[mode, band, number, stage] for kind, number in RUNS[stage].items()}
+                loops = {f"ota{stage}": differential_loop(run["dmv"], run["dmi"]),
+                         f"cm{stage}": common_mode_loop(run["cms"], run["cmo"])}
+                for loop, gain in loops.items():
+                    name = f"{loop}_{band}_{mode}"
+                    try:
+                        values[name] = margin(frequency, gain)
+                    except LoopError as error:
+                        unstable.append(f"{name}: {error}")
+                if mode == "normal" and band == "hi":
+                    values[f"ota{stage}_open"] = bandwidth(frequency, open_loop_gain(run["dmv"], run["dmi"]))
+
+    lines = {}
+    worst = {"ota1": [f"ota1_{band}_{mode}" for band in RANGES for mode in MODES],
+             "ota2_hi": [f"ota2_hi_{mode}" for mode in MODES],
+             "ota2_lo": [f"ota2_lo_{mode}" for mode in MODES],
+             "cm1": [f"cm1_{band}_{mode}" for band in RANGES for mode in MODES],
+             "cm2": [f"cm2_{band}_{mode}" for band in RANGES for mode in MODES]}
+    # a loop without a margin leaves its row without a figure, so that the row fails
+    for row, names in worst.items():
+        if all(name in values for name in names):
+            lines[f"{row}_deg"] = min(values[name][0] for name in names)
+    for name, value in values.items():
+        if name.endswith("_open"):
+            stage = name[:4]
+            lines[f"{stage}_a0_db"], gbw, unity = value
+            lines[f"{stage}_gbw_mhz"], lines[f"{stage}_unity_mhz"] = gbw / 1e6, unity / 1e6
+        else:
+            phase, first, crossings, t0_db = value
+            lines[f"{name}_deg"] = phase
+            lines[f"{name}_fc_mhz"] = first / 1e6
+            lines[f"{name}_crossings"] = crossings
+            lines[f"{name}_t0_db"] = t0_db
+    return [f"{name} = {value:.6g}" for name, value in lines.items()], unstable
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    cells = folder / "pm_cells.spice"
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    # A configuration that judges the core alone supplies only it: the rest of the loop comes from the build
-    for cell in SURROUNDING:
-        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", netlist):
-            built = Path("build/xschem") / f"{cell}.spice"
-            if not built.is_file():
-                fail(f"{built} is missing; run make netlists")
-            netlist += "\n" + built.read_text()
-    cells.write_text(with_injection(netlist))
-    deck = folder / "pm.sp"
-    deck.write_text(f"GEMLINE-CHOPPER pm bench\n.include \"{header}\"\n.include \"{cells}\"\n{DECK}.end\n")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    folder = Path(folder)
     try:
-        text = ngspice.run(deck, folder / "pm.log")
-    except (ngspice.NgspiceError, subprocess.TimeoutExpired) as error:
-        fail(str(error))
-    found = {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", text)}
-
-    figures, unstable = {}, []
-    for loop in LOOPS:
-        for mode in MODES:
-            name = f"{loop}_{mode}"
-            # a margin only for a loop that is negative feedback at low frequency; below the
-            # pseudo-resistors' corner an AC-coupled loop may start under 0 dB, rising at about +90 deg
-            if abs(found[f"{name}_t0_deg"]) > 90:
-                unstable.append(f"{name}: T(1 Hz) = {found[name + '_t0_db']:.1f} dB at {found[name + '_t0_deg']:.0f} deg")
-                continue
-            # the lower margin where the loop gain falls through 1 more than once
-            figures[f"{name}_deg"] = 180 + min(found[f"{name}_phase"], found[f"{name}_last_phase"])
-            figures[f"{name}_fc_mhz"] = found[f"{name}_fc_hz"] / 1e6
-            figures[f"{name}_crossings"] = found[f"{name}_crossings"]
-            figures[f"{name}_t0_db"] = found[f"{name}_t0_db"]
-    for mode in MODES:
-        both = [figures.get(f"cm2_{rng}_{mode}_deg") for rng in ("hi", "lo")]
-        if None not in both:
-            figures[f"cm2_{mode}_deg"] = min(both)
-    for loop in ("ota1", "ota2_hi", "ota2_lo", "cm1", "cm2"):
-        both = [figures.get(f"{loop}_{mode}_deg") for mode in MODES]
-        if None not in both:
-            figures[f"{loop}_deg"] = min(both)
-    for stage in (1, 2):
-        figures[f"ota{stage}_a0_db"] = found[f"ota{stage}_a0_db"]
-        figures[f"ota{stage}_gbw_mhz"] = 10 ** (found[f"ota{stage}_a0_db"] / 20) * found[f"ota{stage}_f3db_hz"] / 1e6
-        figures[f"ota{stage}_unity_mhz"] = found[f"ota{stage}_unity_hz"] / 1e6
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-    locked = ["ota1_deg", "ota2_hi_deg", "ota2_lo_deg", "cm1_deg", "cm2_deg"]
-    for name in locked + [name for name in figures if name not in locked]:
-        if name in figures:
-            print(f"{name} = {figures[name]:.6g}")
-    # such a loop gets no figure, so its row stays unmeasured and fails
+        text = (folder / "run.log").read_text(errors="replace")
+        ngspice.check(text)
+        lines, unstable = figures(folder)
+    except FileNotFoundError:
+        print(f"error: {folder / 'run.log'} is missing", file=sys.stderr)
+        return 1
+    except (LoopError, ngspice.NgspiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    for name, value in ngspice.facts(text).items():
+        print(f"{name} = {value:g}")
     for text in unstable:
-        print(f"pm: no phase margin where the loop gain is positive feedback at low frequency: {text}", file=sys.stderr)
+        print(f"pm: no phase margin, {text}", file=sys.stderr)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,0 +1,164 @@
+GEMLINE-CHOPPER pm bench: loop gain of each OTA loop in its own network and load, choppers held, normal and settle modes
+.include build/xschem/core.spice
+.include build/xschem/fb1.spice
+.include build/xschem/chop_out.spice
+.include build/xschem/lpf.spice
+.include build/xschem/ota2.spice
+.include build/xschem/fb2.spice
+.include build/xschem/bias.spice
+.include benches/electrode.spice
+
+* SUPPLY, BIAS CELL AND HELD CONTROLS
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 1
+vss vss 0 0
+vpd pd 0 0
+xbias vdd vss pd ib1 ib2 vcm1 vcm2 vpr1 vprn rdy bias
+vph1 ph1 0 {vdd}
+vph1b ph1b 0 0
+vph2 ph2 0 0
+vph2b ph2b 0 {vdd}
+.param settle=0 rhi=1
+vsettle1 settle1 0 {settle*vdd}
+vsettle2 settle2 0 {settle*vdd}
+vrng rng 0 {rhi*vdd}
+
+* ELECTRODES
+vcm cm 0 {vdd/2}
+xelp cm inp electrode
+xeln cm inn electrode
+
+* STAGE 1, LOOP BROKEN AT THE CORE'S OUTPUT PINS
+* va: ammeters on the OTA side; ii: shunt current injection; vi: series voltage injection
+xcore vdd vss inp inn ph1 ph1b ph2 ph2b chp chn g1p g1n a1p a1n ib1 vcm1 core
+va1p a1p x1p 0
+va1n a1n x1n 0
+ii1p 0 x1p dc 0 ac 0
+ii1n 0 x1n dc 0 ac 0
+vi1p o1p x1p dc 0 ac 0
+vi1n o1n x1n dc 0 ac 0
+xfb1 chp chn g1p g1n o1p o1n settle1 vpr1 vprn vdd vss vcm1 fb1
+* current into OTA1's common-mode sense node
+is1 0 xcore.vcms dc 0 ac 0
+
+* LOAD OF STAGE 1
+xdemod vdd vss o1p o1n dp dn ph1 ph1b ph2 ph2b chop_out
+xlpf dp dn lp ln vss lpf
+
+* STAGE 2, LOOP BROKEN AT THE OTA'S OUTPUT PINS
+xfb2 lp ln g2p g2n o2p o2n settle2 rng vdd vss vpr1 vprn vcm2 fb2
+xota2 vdd vss g2p g2n a2p a2n ib2 vcm2 ota2
+va2p a2p x2p 0
+va2n a2n x2n 0
+ii2p 0 x2p dc 0 ac 0
+ii2n 0 x2n dc 0 ac 0
+vi2p o2p x2p dc 0 ac 0
+vi2n o2n x2n dc 0 ac 0
+is2 0 xota2.vcms dc 0 ac 0
+cl2p o2p vss 2p
+cl2n o2n vss 2p
+
+.control
+* One ac run per injection. Differential and common-mode injections do not mix in
+* the symmetrical circuit, so each run drives one of each, on different stages:
+* dmv and dmi are Middlebrook's voltage and current injections at the OTA outputs,
+* cms a current into the common-mode sense node, cmo a common-mode current into
+* the outputs.
+foreach settle 0 1
+  foreach rhi 1 0
+    set mode = normal
+    if $settle = 1
+      set mode = settle
+    end
+    set range = hi
+    if $rhi = 0
+      set range = lo
+    end
+    alterparam settle=$settle
+    alterparam rhi=$rhi
+    reset
+    * The pseudo-resistor nodes settle slowest: fb2's (over 100 GOhm on about 2 pF,
+    * so tenths of a second) and the electrode pins (1.7 nF on 10 MOhm, 17 ms).
+    * Every operating point is a transient from power-up over 2 s, many times those.
+    * reset restores the default optran, and ac finds its operating point afresh,
+    * so each of the sixteen runs settles again.
+    optran 0 0 0 20m 2 0
+    foreach run 1 2 3 4
+      alter vi1p acmag = 0
+      alter vi1n acmag = 0
+      alter ii1p acmag = 0
+      alter ii1n acmag = 0
+      alter is1 acmag = 0
+      alter vi2p acmag = 0
+      alter vi2n acmag = 0
+      alter ii2p acmag = 0
+      alter ii2n acmag = 0
+      alter is2 acmag = 0
+      if $run = 1
+        alter vi1p acmag = 0.5
+        alter vi1p acphase = 0
+        alter vi1n acmag = 0.5
+        alter vi1n acphase = 180
+        alter is2 acmag = 1
+      end
+      if $run = 2
+        alter ii1p acmag = 0.5
+        alter ii1p acphase = 0
+        alter ii1n acmag = 0.5
+        alter ii1n acphase = 180
+        alter ii2p acmag = 1
+        alter ii2p acphase = 0
+        alter ii2n acmag = 1
+        alter ii2n acphase = 0
+      end
+      if $run = 3
+        alter is1 acmag = 1
+        alter vi2p acmag = 0.5
+        alter vi2p acphase = 0
+        alter vi2n acmag = 0.5
+        alter vi2n acphase = 180
+      end
+      if $run = 4
+        alter ii1p acmag = 1
+        alter ii1p acphase = 0
+        alter ii1n acmag = 1
+        alter ii1n acphase = 0
+        alter ii2p acmag = 0.5
+        alter ii2p acphase = 0
+        alter ii2n acmag = 0.5
+        alter ii2n acphase = 180
+      end
+      ac dec 20 1 10g
+      foreach stage 1 2
+        let vx = v(x{$stage}p) - v(x{$stage}n)
+        let vo = v(o{$stage}p) - v(o{$stage}n)
+        let vg = v(g{$stage}p) - v(g{$stage}n)
+        let ia = i(va{$stage}p) - i(va{$stage}n)
+        let ii = i(vi{$stage}p) - i(vi{$stage}n)
+        let oc = (v(x{$stage}p) + v(x{$stage}n))/2
+        let vx{$stage}_re = real(vx)
+        let vx{$stage}_im = imag(vx)
+        let vo{$stage}_re = real(vo)
+        let vo{$stage}_im = imag(vo)
+        let vg{$stage}_re = real(vg)
+        let vg{$stage}_im = imag(vg)
+        let ia{$stage}_re = real(ia)
+        let ia{$stage}_im = imag(ia)
+        let ii{$stage}_re = real(ii)
+        let ii{$stage}_im = imag(ii)
+        let oc{$stage}_re = real(oc)
+        let oc{$stage}_im = imag(oc)
+      end
+      let sense1 = v(xcore.vcms)
+      let sense2 = v(xota2.vcms)
+      let sc1_re = real(sense1)
+      let sc1_im = imag(sense1)
+      let sc2_re = real(sense2)
+      let sc2_im = imag(sense2)
+      wrdata pm_{$mode}_{$range}_{$run}.txt vx1_re vx1_im vo1_re vo1_im vg1_re vg1_im ia1_re ia1_im ii1_re ii1_im oc1_re oc1_im sc1_re sc1_im vx2_re vx2_im vo2_re vo2_im vg2_re vg2_im ia2_re ia2_im ii2_re ii2_im oc2_re oc2_im sc2_re sc2_im
+    end
+  end
+end
+rusage all
+.endc
+.end

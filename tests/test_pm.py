@@ -1,0 +1,172 @@
+import math
+
+import numpy as np
+import pytest
+
+from gemline import pm
+
+FREQUENCY = np.logspace(0, 10, 201)
+SIGNAL_NAMES = ("vx", "vo", "vg", "ia", "ii", "oc", "sc")
+
+
+def two_pole(gain, first_hz, second_hz):
+    s = 1j * FREQUENCY
+    return gain / ((1 + s / first_hz) * (1 + s / second_hz))
+
+
+def two_pole_margin(gain, first_hz, second_hz):
+    """Exact phase margin of two_pole and its 0 dB frequency, from |T(fc)|^2 = 1 as a quadratic in fc^2."""
+    a, b, c = 1 / (first_hz * second_hz) ** 2, 1 / first_hz ** 2 + 1 / second_hz ** 2, 1 - gain ** 2
+    fc = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - math.degrees(math.atan(fc / first_hz) + math.atan(fc / second_hz)), fc
+
+
+# MIDDLEBROOK
+def differential_runs(forward, ratio):
+    """Voltage and current injection runs of an OTA (gain forward, output impedance ratio x a load
+    of 1 Ohm, feedback factor 1) broken at its output."""
+    ones = np.ones_like(forward)
+    voltage = {"vo": ones, "vx": -(forward + ratio), "vg": -ones, "ia": ones, "ii": -ones}
+    current = {"vo": ones, "vx": ones, "vg": -ones, "ia": -(forward + 1) / ratio, "ii": -ones}
+    return voltage, current
+
+
+def test_middlebrook_gives_the_loaded_loop_gain():
+    forward = two_pole(1e4, 10, 1e6)
+    ratio = 0.3 + 0.2j * FREQUENCY / 1e6
+    loop = pm.differential_loop(*differential_runs(forward, ratio))
+    assert np.allclose(loop, forward / (1 + ratio), rtol=1e-9)
+
+
+# COMMON MODE
+def common_mode_runs(gain, impedance, sense, gate):
+    """Closed-loop solutions of o = G s + Z ix, ix = Ys (s - o) + j, i = Ys (s - o) + Yg s."""
+    runs = []
+    for current_in_sense, current_in_outputs in ((pm.SENSE_A, 0.0), (0.0, pm.OUTPUT_CM_A)):
+        node_s, node_o = [], []
+        for g, z, ys, yg in zip(gain, impedance, sense, gate):
+            matrix = np.array([[ys + yg, -ys], [-g - z * ys, 1 + z * ys]])
+            s, o = np.linalg.solve(matrix, [current_in_sense, z * current_in_outputs])
+            node_s.append(s)
+            node_o.append(o)
+        runs.append({"sc": np.array(node_s), "oc": np.array(node_o)})
+    return runs
+
+
+def test_common_mode_loop_broken_at_the_gate():
+    gain = -two_pole(300, 1e3, 5e6)
+    impedance = 1 / (1e-6 + 2j * math.pi * FREQUENCY * 2e-12)
+    sense = 1 / 50e6 + 2j * math.pi * FREQUENCY * 0.4e-12
+    gate = 2j * math.pi * FREQUENCY * 20e-15
+    loop = pm.common_mode_loop(*common_mode_runs(gain, impedance, sense, gate))
+    # the broken loop solved directly: gate driven with 1 V, sense node loaded by the gate alone
+    expected = []
+    for g, z, ys, yg in zip(gain, impedance, sense, gate):
+        o = g / (1 + z * ys * yg / (ys + yg))
+        expected.append(-o * ys / (ys + yg))
+    assert np.allclose(loop, expected, rtol=1e-6)
+    assert abs(loop[0]) > 100
+
+
+# MARGINS
+def test_margin_of_a_two_pole_loop():
+    loop = two_pole(1e3, 10, 1e5)
+    degrees, fc, crossings, t0_db = pm.margin(FREQUENCY, loop)
+    exact, exact_fc = two_pole_margin(1e3, 10, 1e5)
+    assert degrees == pytest.approx(exact, abs=0.5)
+    assert fc == pytest.approx(exact_fc, rel=0.02)
+    assert crossings == 1
+    assert t0_db == pytest.approx(60, abs=0.1)
+
+
+def test_margin_is_the_worse_of_two_falls_through_0_db():
+    # one pole to 0 dB at 100 kHz, then a resonance at 10 MHz that takes |T| back over 1
+    s = 1j * FREQUENCY
+    loop = 1e3 / (1 + s / 1e2) * (1 + 0.5 * s / 1e7 + (s / 1e7) ** 2) / (1 + 1e-3 * s / 1e7 + (s / 1e7) ** 2)
+    degrees, fc, crossings, _ = pm.margin(FREQUENCY, loop)
+    first = pm.margin(FREQUENCY[FREQUENCY < 1e6], loop[FREQUENCY < 1e6])[0]
+    assert crossings == 3
+    assert fc == pytest.approx(1e5, rel=0.02)
+    assert first == pytest.approx(90, abs=1)
+    assert degrees < first - 10
+
+
+def test_positive_feedback_at_low_frequency_has_no_margin():
+    with pytest.raises(pm.LoopError, match="positive feedback"):
+        pm.margin(FREQUENCY, -two_pole(1e3, 10, 1e5))
+
+
+def test_loop_that_never_falls_through_one_has_no_margin():
+    with pytest.raises(pm.LoopError, match="never falls"):
+        pm.margin(FREQUENCY, two_pole(0.5, 10, 1e5))
+
+
+def test_bandwidth_of_a_one_pole_gain():
+    a0, gbw, unity = pm.bandwidth(FREQUENCY, two_pole(1e4, 100, 1e12))
+    assert a0 == pytest.approx(80, abs=0.01)
+    assert gbw == pytest.approx(1e6, rel=0.02)
+    assert unity == pytest.approx(1e6, rel=0.02)
+
+
+# FILES
+def write_run(path, stage_signals):
+    names = [f"{name}{stage}_{part}" for stage in (1, 2) for name in SIGNAL_NAMES for part in ("re", "im")]
+    rows = []
+    for index, frequency in enumerate(FREQUENCY):
+        values = []
+        for stage in (1, 2):
+            for name in SIGNAL_NAMES:
+                value = stage_signals[stage][name][index]
+                values += [value.real, value.imag]
+        rows.append(" ".join(f"{x:.12e}" for x in [frequency] + values))
+    path.write_text(" ".join(["frequency"] + names) + "\n" + "\n".join(rows) + "\n")
+
+
+def write_bench(folder, ota1_gain):
+    """The deck's sixteen files for loops of known margins; ota1_gain maps mode to OTA1's gain."""
+    forward = {"ota2": two_pole(1e3, 10, 2e6)}
+    cm = common_mode_runs(-two_pole(300, 1e3, 5e6), 1 / (1e-6 + 2j * math.pi * FREQUENCY * 2e-12),
+                          1 / 50e6 + 2j * math.pi * FREQUENCY * 0.4e-12, 2j * math.pi * FREQUENCY * 20e-15)
+    ones = np.ones(FREQUENCY.size, complex)
+    for mode in pm.MODES:
+        for band in pm.RANGES:
+            dm = {1: differential_runs(two_pole(ota1_gain[mode], 10, 1e6), 0.1 * ones),
+                  2: differential_runs(forward["ota2"], 0.1 * ones)}
+            for number in range(1, 5):
+                signals = {}
+                for stage in (1, 2):
+                    kind = {value: key for key, value in pm.RUNS[stage].items()}[number]
+                    run = {"dmv": dm[stage][0], "dmi": dm[stage][1], "cms": cm[0], "cmo": cm[1]}[kind]
+                    signals[stage] = {name: run.get(name, ones) for name in SIGNAL_NAMES}
+                write_run(folder / f"pm_{mode}_{band}_{number}.txt", signals)
+
+
+@pytest.mark.parametrize("gains", [{"normal": 1e4, "settle": 1e2}, {"normal": 1e2, "settle": 1e4}])
+def test_ota1_row_is_the_worse_mode_in_both_orders(tmp_path, gains):
+    write_bench(tmp_path, gains)
+    lines, unstable = pm.figures(tmp_path)
+    found = dict(line.split(" = ") for line in lines)
+    worse = min(two_pole_margin(gain / 1.1, 10, 1e6)[0] for gain in gains.values())
+    assert float(found["ota1_deg"]) == pytest.approx(worse, abs=0.5)
+    assert not unstable
+    assert {"ota1_deg", "ota2_hi_deg", "ota2_lo_deg", "cm1_deg", "cm2_deg", "ota1_a0_db", "ota1_gbw_mhz"} <= set(found)
+
+
+def test_missing_run_names_the_file(tmp_path):
+    write_bench(tmp_path, {"normal": 1e3, "settle": 1e3})
+    (tmp_path / "pm_settle_lo_3.txt").unlink()
+    with pytest.raises(pm.LoopError, match="pm_settle_lo_3.txt"):
+        pm.figures(tmp_path)
+
+
+def test_garbled_run_fails(tmp_path):
+    write_bench(tmp_path, {"normal": 1e3, "settle": 1e3})
+    path = tmp_path / "pm_normal_hi_1.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 3)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(pm.LoopError, match="not a number"):
+        pm.figures(tmp_path)
+    path.write_text("\n".join(lines[:1] + [line.rsplit(" ", 1)[0] for line in lines[1:3]]) + "\n")
+    with pytest.raises(pm.LoopError):
+        pm.figures(tmp_path)
