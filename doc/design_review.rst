@@ -97,3 +97,139 @@ named. R10 to R12 were found while designing and changed the plan.
        bridge outputs whose reset value is 1 cross inverted, so the operating point sees the
        settle switches closed and converges without the fallback.
      - tone and startup benches; every channel bench measures when run rises.
+
+Second review: DC paths of the OTA inputs
+-----------------------------------------
+
+The first cut was reviewed again after it ran at all three corners, by reading its netlists and
+waveforms and running probe decks (D1 to D9). The changed plan for the DC paths was then given,
+with the specification only, to a reviewer who had no part in it (D-R1 to D-R9). Results are on
+the schematic unless the row says otherwise. Figures marked "design run" come from the named
+bench deck run with the corner's kit models while designing; the sign-off run in CI repeats them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result now
+   * - D1
+     - fb1's pseudo-resistor (two PMOS, gate at a fixed bias) conducts one way only: 33 to
+       36 nA at +0.24 V, 0.06 to 0.25 nA at -0.24 V; the electrode-DC square droops 20 to 33%
+       each half period and the gain falls 1.2 dB (tt) to 4.0 dB (fast).
+     - serious
+     - A series PMOS-NMOS element per side. Whichever way the output swings, the device whose
+       source sits at the input common mode limits the current to about 1/100 of its replica's
+       8 nA, so the element is bounded and symmetric.
+     - pr bench (design run): +66/-113 pA at +/-0.35 V at tt, +43/-50 pA at slow,
+       +261/-539 pA at fast; the negative side includes the NMOS junction forward-biased at
+       -0.05 V. Row pr_symmetry; tone bench dc case.
+   * - D2
+     - The thin-oxide input pairs' gate current is the largest stage-1 noise term at fast,
+       through fb1's pseudo-resistors.
+     - serious
+     - Thick-oxide (sg13_hv) input pairs, which have no gate current in the kit's model, with
+       their bodies on the tail. OTA1's open-loop input noise at 50 kHz is 4.9 to 5.3 nV/rtHz.
+     - noise bench at every corner (its contributor list and the pairs' gate currents).
+   * - D3
+     - fb2's pseudo-resistors (Vgs = 0, bodies at vdd) give OTA2's input no DC path; settled
+       over 200 ms, OTA2's input sat 0.35 V above its output.
+     - serious
+     - OTA2's pair in thick oxide too; fb2 gets fb1's bounded element, longer, from gp to a
+       1/101 tap of the output (a 1 MOhm, 10 kOhm, 1 MOhm chain between the outputs), with
+       the PMOS body at vcm2; the switches on gp are NMOS only. fHP2 is re-planned below.
+     - dcpath bench (design run at tt): OTA2's input 0.24 mV below its output common mode
+       60 ms after power-up, moving 0.01 mV over the last 30 ms; rows dcpath_in1, dcpath_in2.
+   * - D4
+     - pm took half its loops at ngspice's 10 us transient-op fallback.
+     - serious
+     - Every operating point is settled; gemline.ngspice fails a run whose log shows the
+       fallback.
+     - pm and noise benches; tests/test_ngspice.py.
+   * - D5
+     - Benches biased fb1's pseudo-resistors unlike the chip (replica body at its source in
+       bias, at vdd in the benches) and used an ideal 5 uA for ib1.
+     - serious
+     - The replicas are 100 copies of the pseudo-resistor devices with the same bodies; every
+       bench runs on the bias cell.
+     - pr and dcpath benches run on the bias cell; fHP1 printed by pr.
+   * - D6
+     - The settle T-network loads vcm1, a 290 kOhm divider tap, so the common-mode loop moved
+       its own reference in settle.
+     - serious
+     - 1 pF of MIM on vcm1 and on vcm2; vcm2 is fed from vcm1 through 100 kOhm.
+     - pm bench in settle mode on the bias cell.
+   * - D7
+     - rdy rose near 0.6 V of supply on a 1 ms ramp; the startup bench ran the OTAs open loop.
+     - moderate
+     - Start-up pull-downs on each OTA's outputs, gated by the sensed output common mode, so
+       the state with a starved pair cannot hold (issue case 2 of the second plan review).
+       The supply check on rdy is not built yet.
+     - Not covered yet: the closed-loop supply ramps stand in signoff/pending.
+   * - D8
+     - The dc_shift figure depended on the fit, and the pins drifted by more than the tone over
+       the window because the .ic equilibrium used the nominal Cin1.
+     - serious
+     - Not fixed yet.
+     - Stands in signoff/pending.
+   * - D9
+     - ``make`` stopped at the first missed row and ran benches one at a time.
+     - moderate
+     - ``make`` runs every bench at tt in one parallel signoff run and fails only on a bench
+       that measured nothing.
+     - ``make`` on a clean clone.
+   * - D-R1
+     - With the thick-oxide pair's capacitance beta1 falls to about 1/170; with A0 of 63 to
+       68 dB the loop-gain loss spreads 0.4 dB over the corners, and the capacitor ratio must
+       be trimmed again.
+     - serious
+     - Cf1 retrimmed against the tone bench at tt.
+     - tone bench, gain_hi and gain_lo at every corner.
+   * - D-R2
+     - At slow no common mode gives both the pair's tail and OTA1's output swing enough room:
+       with the electrode-DC square an output reaches 0.11 V.
+     - serious
+     - Common modes at 3/12 of vdd; the second stage at L = 2 um saturates near 0.2 V.
+     - tone bench dc case at slow.
+   * - D-R3
+     - fb2's Vgs = 0 pseudo-resistor with its body at vdd lets n-well leakage lift OTA2's
+       input to 0.6 to 0.8 V when hot.
+     - serious
+     - As D3.
+     - dcpath bench.
+   * - D-R4
+     - After a long power-down the pins hold nearly the whole 50 mV and settle with 0.8 ms,
+       while settle2 ends at 140 us; stage 2 saturates and recovers only through fb2.
+     - serious
+     - Not built yet. fb2's bounded element now recovers stage 2 in about 1/fHP2 (tens of ms)
+       instead of seconds; the logic's settle after a long power-down is still to change.
+     - Stands in signoff/pending (recovery run outside CI).
+   * - D-R5
+     - Settle ends before either OTA can work on a 1 ms ramp.
+     - moderate
+     - As D7.
+     - Stands in signoff/pending.
+   * - D-R6
+     - The 2u/2u start-up pull-downs drew up to 6.5 uA at fast in normal operation.
+     - moderate
+     - 1u/4u.
+     - pm bench (common-mode loops with the pull-downs in place).
+   * - D-R7
+     - The T-network shunts pull vcm1 during settle1 by 1.5 times the CMFB error.
+     - minor
+     - Decoupling (D6); the DC shift stays.
+     - pm bench, settle mode.
+   * - D-R8
+     - The noise plan compared OTA1's open-loop density with the budget without the noise gain.
+     - minor
+     - The noise bench takes the closed-loop stage.
+     - noise bench.
+   * - D-R9
+     - The PMOS replica's sink has little headroom at slow (vpr1 near 37 mV with 0.15 um devices).
+     - minor
+     - The pseudo-resistor PMOS is 0.6u/2u and its replica 100 copies of it: vpr1 is 76 mV at
+       slow.
+     - pr bench prints vpr1.
