@@ -166,7 +166,7 @@ bench deck run with the corner's kit models while designing; the sign-off run in
      - rdy rose near 0.6 V of supply on a 1 ms ramp; the startup bench ran the OTAs open loop.
      - moderate
      - Start-up pull-downs on each OTA's outputs, gated by the sensed output common mode, so
-       the state with a starved pair cannot hold (issue case 2 of the second plan review).
+       the state with a starved pair cannot hold.
        The supply check on rdy is not built yet.
      - Not covered yet: the closed-loop supply ramps stand in signoff/pending.
    * - D8
