@@ -136,3 +136,60 @@ across, so gp is at 0.59 V, 90 mV above the outputs, and the tail has 76 mV left
 to 4/12 of vdd did not remove it and raised the noise at tt from 23.9 to 26.0 nV/rtHz (more
 gate-to-drain tunnelling), so vcm1 went back to 5/12. Not fixed yet: the pseudo-resistors need
 more current than the pair's gate leakage at every corner, which moves fHP1 up.
+
+Thick-oxide pair latched high at slow
+-------------------------------------
+
+With the sg13_hv pair (0.64 V of Vsg at slow) the operating point of OTA1 with DC feedback
+from its outputs to its inputs settled at slow with the outputs at 0.65 V, the tail at vdd and
+the pair off. The CMFB pair could not turn off its vcms side, because its tail ran into vdd, so
+0.3 uA still reached M7 and M8 and held the outputs against the 1 uA pull-downs. A 0.5 uA bleed
+into vcp removed that state but moved the output common mode by up to 150 mV in OTA2. Fix: two
+NMOS pull-downs on each OTA's outputs with their gates on the sensed common mode vcms. They
+carry little near 0.3 V and win over M7 and M8 once vcms nears vdd. The design review found the
+first 2u/2u devices drew 6.5 uA at fast (D-R6), so they are 1u/4u.
+
+Second stage in triode at a 0.3 V output
+----------------------------------------
+
+The thick-oxide pair needs the input and output common mode near 0.3 V, and the second-stage
+NMOS at L = 8 um had a saturation voltage of 0.31 V there, so A0 fell to 56 dB. Loads and
+second stage at L = 2 um (16u and 5u) keep the same ratio and bring the saturation voltage to
+0.19 V; A0 is 63 to 68 dB open loop. OTA1's open-loop noise at 50 kHz rose from 3 to 5 nV/rtHz,
+far inside its budget.
+
+Common-mode loop too weak to hold vcm1
+--------------------------------------
+
+With 100 kOhm of degeneration the CMFB pair needed 120 mV of error at slow to shift its output by
+1.7 uA, and OTA1's output common mode sat at 0.39 V with the tail squeezed to 65 mV. The input
+common mode follows the output common mode through the pseudo-resistors, so the squeezed tail
+closed a positive loop through the pair. 30 kOhm (OTA1) and 60 kOhm (OTA2) bring the error to
+about +40 mV and -50 mV at the worst corners.
+
+Pseudo-resistor replica starved at slow
+---------------------------------------
+
+The first bounded element used 0.15u/4u PMOS with bodies at vdd. Its replica needed a gate
+below vss at slow (vpr1 clamped at 0.2 mV), and the element's current fell to 0.2 pA at slow
+against 34 pA at tt. Bodies at vcm1 and a 0.6u/2u PMOS with a replica of 100 copies of it bring
+vpr1 to 76 mV at slow; the bound is 43 to 261 pA over the corners.
+
+fb2 tap loaded vcm2
+-------------------
+
+fb2's first divider returned each tap to vcm2 through 33 kOhm. The output common-mode error
+(about -40 mV) then drove 40 nA per side into vcm2's 300 kOhm source, and the pr bench's fHP2
+read 300 Hz because its test held the other output fixed. The two taps now meet in the middle of
+one 1 MOhm, 10 kOhm, 10 kOhm, 1 MOhm chain between the outputs, so each tap sits at the output
+common mode plus 1/101 of its output's swing, and no current flows into vcm2.
+
+Operating points of the settled channel
+---------------------------------------
+
+ngspice's DC operating point of the whole static channel fails (gmin and source stepping, with
+singular-matrix warnings inside the bias divider) and falls back to its 10 us transient. The
+dcpath bench therefore powers up from zero with uic and settles for 60 ms, and the pr bench
+holds only the bias cell and the pseudo-resistors, whose operating point converges. The pm and
+noise benches need an operating point for .ac and .noise; an optran settle on the bias cell
+stopped with 'timestep too small' at power-up, so they give no figure yet.
