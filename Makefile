@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists synth logic logic-bench figures layout test clean
+.PHONY: all netlists synth logic logic-bench figures layout test clean crossings
 
 all: netlists synth logic layout figures
 
@@ -54,7 +54,7 @@ $(BUILD)/layout/core.gds: layout/core.tcl layout/finish.py
 # FIGURES AND TESTS
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := tone modes psr noise pm startup logic
+BENCHES := tone modes psr noise pm startup dcpath pr logic
 JOBS ?= $(shell nproc)
 FIGURES := $(BUILD)/figures
 
@@ -74,6 +74,16 @@ test: netlists synth logic
 	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
+
+# CROSSINGS (outside CI): the shortest benches at the crossings of the ranges, one corner a run
+CROSSINGS := ss_high_cold ff_low_hot sf fs ff_passives_wcs ss_passives_bcs
+
+crossings: netlists
+	@mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml pr dcpath --corner $$corner -j 2 --out $(BUILD)/crossings/$$corner \
+	    2>&1 | tee $(BUILD)/crossings/$$corner.log; \
+	done
 
 logic-bench: $(LOGIC)/chop_ctrl_gates.v
 	sh tb/chop_ctrl_bench.sh rtl

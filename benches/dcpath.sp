@@ -35,22 +35,31 @@ clp o2p vss 2p
 cln o2n vss 2p
 
 .tran 1m 60m 0 2m uic
-.meas tran in1_mv find par('1000*(v(xstage1.gp)-(v(o1p)+v(o1n))/2)') at=60m
-.meas tran in1n_mv find par('1000*(v(xstage1.gn)-(v(o1p)+v(o1n))/2)') at=60m
-.meas tran in2_mv find par('1000*(v(xstage2.gp)-(v(o2p)+v(o2n))/2)') at=60m
-.meas tran in2n_mv find par('1000*(v(xstage2.gn)-(v(o2p)+v(o2n))/2)') at=60m
-.meas tran half1_mv find par('1000*(v(xstage1.gp)-(v(o1p)+v(o1n))/2)') at=30m
-.meas tran half2_mv find par('1000*(v(xstage2.gp)-(v(o2p)+v(o2n))/2)') at=30m
-.meas tran cm1_mv find par('1000*((v(o1p)+v(o1n))/2-v(vcm1))') at=60m
-.meas tran cm2_mv find par('1000*((v(o2p)+v(o2n))/2-v(vcm2))') at=60m
-.meas tran out1_mv find par('1000*(v(o1p)-v(o1n))') at=60m
-.meas tran out2_mv find par('1000*(v(o2p)-v(o2n))') at=60m
 
 .control
 run
-let drift1_mv = in1_mv - half1_mv
-let drift2_mv = in2_mv - half2_mv
-print drift1_mv drift2_mv
+* node arithmetic here rather than in .meas: par() expressions in .meas slowed this run twentyfold
+let in1 = v(xstage1.gp) - (v(o1p)+v(o1n))/2
+let in2 = v(xstage2.gp) - (v(o2p)+v(o2n))/2
+meas tran in1_v find in1 at=60m
+meas tran in2_v find in2 at=60m
+meas tran half1_v find in1 at=30m
+meas tran half2_v find in2 at=30m
+meas tran o1p_v find v(o1p) at=60m
+meas tran o1n_v find v(o1n) at=60m
+meas tran o2p_v find v(o2p) at=60m
+meas tran o2n_v find v(o2n) at=60m
+meas tran vcm1_v find v(vcm1) at=60m
+meas tran vcm2_v find v(vcm2) at=60m
+let in1_mv = 1000*in1_v
+let in2_mv = 1000*in2_v
+let drift1_mv = 1000*(in1_v - half1_v)
+let drift2_mv = 1000*(in2_v - half2_v)
+let cm1_mv = 1000*((o1p_v + o1n_v)/2 - vcm1_v)
+let cm2_mv = 1000*((o2p_v + o2n_v)/2 - vcm2_v)
+let out1_mv = 1000*(o1p_v - o1n_v)
+let out2_mv = 1000*(o2p_v - o2n_v)
+print in1_mv in2_mv drift1_mv drift2_mv cm1_mv cm2_mv out1_mv out2_mv
 rusage all
 .endc
 .end

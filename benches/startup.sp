@@ -22,7 +22,7 @@ vrange ranges 0 {vdd}
 rrange ranges range_hi 50
 
 * BIAS, LOGIC AND THE OTA LOADS
-xbias vdd vss pd ib1b ib2b vcm1 vcm2 vpr1 rdy bias
+xbias vdd vss pd ib1b ib2b vcm1 vcm2 vpr1 vprn rdy bias
 vi1 ib1 ib1b 0
 vi2 ib2 ib2b 0
 xlogic vdd vss clk pd rdy range_hi run settle1 settle2 rng chop_ctrl_logic
