@@ -11,8 +11,9 @@ GEMLINE-CHOPPER tone bench: one case of gain, electrode DC tolerance or low-rang
 .include benches/electrode.spice
 
 .param fsig=1k fchop=50k
-.param amp=100u vdc=0 rhi=1
-* chopped input resistance of the two Cin1 (10 pF plus bottom plate) seen between the pins
+.param amp=100u vdc=0 rhi=1 probe=0 tstop=1.2m
+* chopped input resistance between the pins: the plain formula here, the corner's own
+* value from the probe case in a tone run
 .param rin={1/(2*fchop*10.6p)}
 .param vcap={vdc*10meg/(20meg+rin)}
 
@@ -37,12 +38,17 @@ xelp sp inp electrode
 xeln sn inn electrode
 .ic v(xelp.e)={vdd/2+vdc} v(inp)={vdd/2+vdc-vcap} v(xeln.e)={vdd/2} v(inn)={vdd/2+vcap}
 
+* INPUT-RESISTANCE PROBE
+* 5 mV across the pins through 1 Ohm with probe = 1, through 1 POhm otherwise
+vprobe pr inn 5m
+rprobe pr inp {1+(1-probe)*1e15}
+
 * CHANNEL AND LOAD
 xdut vdd vss inp inn outp outn clk pd range_hi channel
 clp outp vss 2p
 cln outn vss 2p
 
-.tran 0.2u 1.2m 0 0.2u uic
+.tran 0.2u {tstop} 0 0.2u uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -52,9 +58,10 @@ run
 let vout = v(outp)-v(outn)
 let vsrc = v(sp0)-v(sn)
 let vpin = v(inp)-v(inn)
+let iprobe = -i(vprobe)
 meas tran run_at when v(xdut.run)=0.5 rise=1
-linearize vout vsrc vpin
-wrdata tone.txt vout vsrc vpin
+linearize vout vsrc vpin iprobe
+wrdata tone.txt vout vsrc vpin iprobe
 rusage all
 .endc
 .end

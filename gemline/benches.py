@@ -3,6 +3,7 @@
 Run as `python3 -m gemline.benches BENCH` with SIGNOFF_DIR naming the run folder.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -19,6 +20,10 @@ SUPPLY_HZ = 2e3
 WINDOW = (0.2e-3, 1.2e-3)
 SWING_V = 0.6                 # differential swing of stage 2, +/-0.3 V per output
 TARGET_DB = {"hi": 60.0, "lo": 40.0}
+PROBE_V = 5e-3                # probe case: DC held across the pins
+PROBE_WINDOW = (0.2e-3, 0.3e-3)
+CHOP_PERIOD = 20e-6
+ELECTRODE_LEAK = 20e6         # the two electrodes' 10 MOhm in series
 
 
 def _gain(folder, run, harmonics=1, window=WINDOW):
@@ -28,6 +33,24 @@ def _gain(folder, run, harmonics=1, window=WINDOW):
     return wave, source, output
 
 
+def input_resistance(folder):
+    """Chopped input resistance between the pins, in Ohm, from the probe case's mean current
+    over whole chopper periods, less the electrodes' own leak."""
+    wave = read_wrdata(folder / "tone_rin.txt")
+    t0, t1 = PROBE_WINDOW
+    periods = math.floor((t1 - t0) / CHOP_PERIOD + 1e-9)
+    if periods < 1:
+        raise WaveformError("probe window holds no whole chopper period")
+    # whole periods: the sample at the window's end starts the next period
+    samples = wave.column("iprobe")[wave.span(t0, t0 + periods * CHOP_PERIOD)][:-1]
+    if samples.size < 10 * periods:
+        raise wave.fault(f"fewer than {10 * periods} samples in the probe window")
+    current = float(np.mean(samples)) - PROBE_V / ELECTRODE_LEAK
+    if not current > 0:
+        raise wave.fault(f"probe current {current:g} A is not positive")
+    return PROBE_V / current
+
+
 def tone(folder):
     """Gain in both ranges, the shift under electrode DC, low-range THD, pin drift and output peaks."""
     lines = []
@@ -35,12 +58,18 @@ def tone(folder):
     for run in ("hi", "dc", "lo"):
         wave, source, output = _gain(folder, run, harmonics=5 if run == "lo" else 1)
         gains[run] = gain_db(source, output, SIGNAL_HZ)
+        if run == "dc":
+            # the same record with a plain baseline (dc and slope), against the exponential one
+            plain = fit_tones(wave, "vout", SIGNAL_HZ, *WINDOW, exponential=False)
+            lines.append(figure_line("gain_dc_plain_db", gain_db(source, plain, SIGNAL_HZ)))
+            lines.append(figure_line("dc_fit_spread_db", abs(gain_db(source, plain, SIGNAL_HZ) - gains[run])))
         pins = fit_tones(wave, "vpin", SIGNAL_HZ, *WINDOW)
         lines.append(figure_line(f"pins_drift_{run}_uv", 1e6 * dc_drift(pins)))
         lines.append(figure_line(f"out_peak_{run}_swing", peak(wave, "vout", *WINDOW) / SWING_V))
         lines.append(figure_line(f"out_tau_{run}_us", 1e6 * output.tau))
         if run == "lo":
             lines.append(figure_line("thd_lo_db", thd_db(output, SIGNAL_HZ, 5)))
+    lines.append(figure_line("rin_kohm", 1e-3 * input_resistance(folder)))
     lines.append(figure_line("gain_hi_db", gains["hi"]))
     lines.append(figure_line("gain_lo_db", gains["lo"]))
     lines.append(figure_line("gain_dc_db", gains["dc"]))

@@ -19,9 +19,13 @@ KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # CASES: parameter changes against the deck's defaults
 CASES = {
-    "tone": {"hi": {}, "dc": {"vdc": "50m"}, "lo": {"amp": "2m", "rhi": "0"}},
+    "tone": {"rin": {"amp": "0", "probe": "1", "tstop": "0.3m"}, "hi": {}, "dc": {"vdc": "50m"}, "lo": {"amp": "2m", "rhi": "0"}},
     "startup": {"pd": {}, "ramp10u": {"pdhigh": "0"}, "ramp1m": {"pdhigh": "0", "tramp": "1m", "tstop": "1.1m"}},
 }
+
+# MEASURED: a case whose figure sets a parameter of the cases after it (the electrodes start
+# at the corner's own chopped equilibrium, from the input resistance that the probe case measures)
+MEASURED = {"tone": {"rin": ("rin", benches.input_resistance)}}
 
 
 class CaseError(Exception):
@@ -98,8 +102,12 @@ def main(argv):
             return 2
     root, folder = Path.cwd(), Path(os.environ["SIGNOFF_DIR"])
     try:
+        measured = {}
         for case, changes in CASES[bench].items():
-            run_case(bench, case, changes, root, folder)
+            run_case(bench, case, {**changes, **measured}, root, folder)
+            if case in MEASURED.get(bench, {}):
+                name, measure = MEASURED[bench][case]
+                measured[name] = f"{measure(folder):.6g}"
         lines = benches.BENCHES[bench](folder)
     except (CaseError, ngspice.NgspiceError, WaveformError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)

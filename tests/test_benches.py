@@ -21,7 +21,28 @@ def tone_run(gain_db, vdc_out=0.0, harmonic=0.0, amplitude=SOURCE_V, stop=1.4e-3
     return {"time": time, "vout": out, "vsrc": source, "vpin": 0.9 * source + 1e-3}
 
 
+def probe_run(r_in, stop=0.32e-3):
+    """Probe case: 5 mV held across the pins; the chopped input draws 5 mV / r_in with a ripple at the chopper rate."""
+    time = record(stop=stop, step=0.2e-6)
+    current = benches.PROBE_V / r_in + benches.PROBE_V / benches.ELECTRODE_LEAK
+    ripple = 0.4 * current * np.cos(2 * np.pi * time / benches.CHOP_PERIOD)
+    return {"time": time, "vout": 0 * time, "vsrc": 0 * time, "vpin": 0 * time + 5e-3, "iprobe": current + ripple}
+
+
+def test_input_resistance_from_the_probe(tmp_path):
+    for r_in in (0.9e6, 1.2e6):
+        write(tmp_path / "tone_rin.txt", probe_run(r_in))
+        assert benches.input_resistance(tmp_path) == pytest.approx(r_in, rel=1e-3)
+
+
+def test_input_resistance_refuses_a_short_probe(tmp_path):
+    write(tmp_path / "tone_rin.txt", probe_run(1e6, stop=0.21e-3))
+    with pytest.raises(WaveformError):
+        benches.input_resistance(tmp_path)
+
+
 def test_tone_gains_shift_and_thd(tmp_path):
+    write(tmp_path / "tone_rin.txt", probe_run(1e6))
     write(tmp_path / "tone_hi.txt", tone_run(60.2))
     write(tmp_path / "tone_dc.txt", tone_run(59.9, vdc_out=0.05))
     write(tmp_path / "tone_lo.txt", tone_run(40.1, harmonic=2e-3 * 100 * 0.01, amplitude=2e-3))
@@ -34,12 +55,29 @@ def test_tone_gains_shift_and_thd(tmp_path):
 
 
 def test_tone_shift_is_a_magnitude_in_both_orders(tmp_path):
+    write(tmp_path / "tone_rin.txt", probe_run(1e6))
     write(tmp_path / "tone_lo.txt", tone_run(40.0, amplitude=2e-3))
     for hi, dc in ((60.0, 59.6), (59.6, 60.0)):
         write(tmp_path / "tone_hi.txt", tone_run(hi))
         write(tmp_path / "tone_dc.txt", tone_run(dc))
         figures = dict(line.split(" = ") for line in benches.tone(tmp_path))
         assert float(figures["dc_shift_db"]) == pytest.approx(0.4, abs=0.01)
+
+
+def test_tone_on_a_drift_as_large_as_the_tone(tmp_path):
+    """The dc case's output drifts by its own tone amplitude over one period; both baselines
+    must still give the gain, and their spread is printed."""
+    write(tmp_path / "tone_rin.txt", probe_run(1e6))
+    write(tmp_path / "tone_lo.txt", tone_run(40.0, amplitude=2e-3))
+    write(tmp_path / "tone_hi.txt", tone_run(60.0))
+    run = tone_run(59.5)
+    swing = SOURCE_V * 10 ** (59.5 / 20)
+    run["vout"] = run["vout"] + swing * np.exp(-run["time"] / 1e-3) + swing * 1e3 * run["time"]
+    write(tmp_path / "tone_dc.txt", run)
+    figures = dict(line.split(" = ") for line in benches.tone(tmp_path))
+    assert float(figures["gain_dc_db"]) == pytest.approx(59.5, abs=0.02)
+    assert float(figures["dc_shift_db"]) == pytest.approx(0.5, abs=0.02)
+    assert float(figures["dc_fit_spread_db"]) > 0.0
 
 
 def modes_run(gain_hi, gain_lo, power_hi, power_lo):
