@@ -44,7 +44,7 @@ rin3 in3 vss 1g
 
 * FEEDBACK CAPACITORS ALONE, FOR THE CORNERS
 vcf cf 0 dc 0 ac 1
-xcf1 cf cfr1 cap_cmim w=7u l=7u m=1
+xcf1 cf cfr1 cap_cmim w=6.6u l=6.6u m=1
 vcf1 cfr1 0 0
 xcf2 cf cfr2 cap_cmim w=11u l=11u m=1
 vcf2 cfr2 0 0

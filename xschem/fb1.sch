@@ -23,11 +23,11 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=chp}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CIN2 model=cap_cmim w=8u l=8u m=107 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=gn}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=chn}
-T {Cf1 75 fF against 107 units: the ratio is trimmed so that tt lands on 60 dB with settling, loop gain and the T-network counted} 400 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CF1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {Cf1 6.6u square (about 67 fF) against 107 units: the ratio is trimmed so that tt lands on 60 dB with settling, the loop gain of the thick-oxide pair and the T-network counted} 400 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CF1 model=cap_cmim w=6.6u l=6.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=gp}
 C {lab_pin.sym} 400 30 0 0 {name=l6 lab=o1n}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CF2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CF2 model=cap_cmim w=6.6u l=6.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=gn}
 C {lab_pin.sym} 600 30 0 0 {name=l8 lab=o1p}
 T {pseudo-resistors: a PMOS on gp and an NMOS on the output in series, gates from the replicas in bias; whichever way the output swings, the device whose source sits at the input common mode caps the current near 80 pA, so the element is symmetric and bounded; about 0.7 GOhm near zero for fHP1 near 3 kHz} 0 170 0 0 0.2 0.2 {}
