@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists synth logic logic-bench figures layout test clean crossings
+.PHONY: all netlists synth logic logic-bench figures layout test clean crossings mismatch
 
 all: netlists synth logic layout figures
 
@@ -84,6 +84,12 @@ crossings: netlists
 	  signoff sim benches/crossings.toml pr dcpath --corner $$corner -j 2 --out $(BUILD)/crossings/$$corner \
 	    2>&1 | tee $(BUILD)/crossings/$$corner.log; \
 	done
+
+# MISMATCH (outside CI): the tone bench's electrode-DC case over 10 fixed seeds at tt
+mismatch: netlists synth logic layout
+	@mkdir -p $(BUILD)/mismatch
+	signoff sim benches/mismatch.toml tone --samples 10 -j $(JOBS) --out $(BUILD)/mismatch/sim \
+	  2>&1 | tee $(BUILD)/mismatch/tone.log
 
 logic-bench: $(LOGIC)/chop_ctrl_gates.v
 	sh tb/chop_ctrl_bench.sh rtl
