@@ -68,7 +68,7 @@ figures: netlists synth logic
 	if [ $$status -ne 0 ] && { grep -q ', not measured' $(FIGURES)/tt.log || ! grep -q '^row .*, missed' $(FIGURES)/tt.log; }; then \
 	  echo "figures: a bench could not be measured (signoff exited with $$status)"; exit 1; fi
 
-test: netlists synth logic
+test: netlists synth logic layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
