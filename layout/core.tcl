@@ -4,11 +4,10 @@
 set PAIR_DEV  hvpmos    ;# pmos (sg13_lv_pmos) or hvpmos (sg13_hv_pmos)
 set PAIR_W    1000      ;# each of the four pair devices
 set PAIR_L    0.5
-set PAIR_NF   30        ;# fingers per pair device
-set PAIR_ROWS 2         ;# rows of the common-centroid array
+set PAIR_NF   14        ;# fingers per pair device, each the array's full height
 set PAIR_BODY tail      ;# the pair's n-well: tail or vdd
-set TGN_W 20 ; set TGN_L 0.3  ; set TGN_NF 4    ;# chopper NMOS
-set TGP_W 40 ; set TGP_L 0.13 ; set TGP_NF 8    ;# chopper PMOS
+set TGN_W 20 ; set TGN_L 0.3  ; set TGN_NF 2    ;# chopper NMOS, fingers of the 10 um row
+set TGP_W 40 ; set TGP_L 0.13 ; set TGP_NF 4    ;# chopper PMOS, fingers of the 10 um row
 set ML_L 2              ;# loads ML1, ML2 (16 um, two fingers)
 set M5_L 2              ;# second stage M5, M6 (5 um)
 set MSU_W 1 ; set MSU_L 4 ;# start-up pull-downs MSU1, MSU2
@@ -16,7 +15,7 @@ set RL_L   1923         ;# loads RL1, RL2 (rppd, w 0.5)
 set RS_L   3850         ;# CMFB sense RS1, RS2
 set RDEG_L 58           ;# CMFB degeneration
 set RZ_W 1 ; set RZ_L 5 ;# Miller zero resistors
-set RSEG   51           ;# longest rppd segment
+set RSEG   51           ;# longest rppd leg
 set CC_W 34             ;# Miller caps CC1, CC2 (square)
 set CS_W 20             ;# CMFB caps CS1, CS2 (square)
 
@@ -145,8 +144,9 @@ proc ring {kind net x1 y1 x2 y2} {
     }
 }
 
-# RPPD STRING: n straight segments of length l in series, joined by Metal1 at alternate ends; both ends on the
-# side dir (1: bottom, -1: top) when n is even. Returns the x of the two terminals.
+# RPPD SERPENTINE: n legs of length l, one poly body bent at alternate ends under the salicide block, so that
+# Magic extracts one rppd; heads and contacts only at the two ends, on the side dir (1: bottom, -1: top) when n is
+# even, else b on the other side. Returns the x of the two terminals and the y of their contacts.
 set RPITCH 0.9
 proc rstring {name a b x0 y0 n l w dir} {
     set yb [expr {$dir > 0 ? $y0 : $y0 + $l}]  ;# terminal side
@@ -155,27 +155,33 @@ proc rstring {name a b x0 y0 n l w dir} {
     for {set i 0} {$i < $n} {incr i} {
         set x [expr {$x0 + $i * $p}]
         r pres $x $y0 [expr {$x + $w}] [expr {$y0 + $l}]
-        foreach ye [list $y0 [expr {$y0 + $l}]] s [list -1 1] {
-            set yh [expr {$ye + $s * 0.43}]
-            r poly $x [expr {min($ye, $yh)}] [expr {$x + $w}] [expr {max($ye, $yh)}]
-            set yc [expr {$ye + $s * 0.28}]
-            r pc [expr {$x + 0.07}] [expr {$yc - 0.08}] [expr {$x + $w - 0.07}] [expr {$yc + 0.08}]
-        }
     }
     for {set i 0} {$i < $n - 1} {incr i} {
+        # bend of width w from leg i to leg i + 1
         set x [expr {$x0 + $i * $p}]
         set ye [expr {$i % 2 == 0 ? $yt : $yb}]
         set s [expr {$ye > $y0 ? 1 : -1}]
-        set yc [expr {$ye + $s * 0.28}]
-        keep m1 ${name}_$i [expr {$x + 0.02}] [expr {$yc - 0.13}] [expr {$x + $p + $w - 0.02}] [expr {$yc + 0.13}]
+        r pres $x [expr {min($ye, $ye + $s * $w)}] [expr {$x + $p + $w}] [expr {max($ye, $ye + $s * $w)}]
     }
-    set s [expr {$dir > 0 ? -1 : 1}]
-    set yc [expr {$yb + $s * 0.28}]
     set xa [expr {$x0 + $w / 2.0}]
     set xb [expr {$x0 + ($n - 1) * $p + $w / 2.0}]
-    keep m1 $a [expr {$xa - $w / 2.0 + 0.02}] [expr {$yc - 0.13}] [expr {$xa + $w / 2.0 - 0.02}] [expr {$yc + 0.13}]
-    keep m1 $b [expr {$xb - $w / 2.0 + 0.02}] [expr {$yc - 0.13}] [expr {$xb + $w / 2.0 - 0.02}] [expr {$yc + 0.13}]
-    return [list $xa $xb $yc]
+    set out [list $xa $xb]
+    foreach net [list $a $b] xm [list $xa $xb] ye [list $yb [expr {$n % 2 ? $yt : $yb}]] {
+        set s [expr {$ye > $y0 ? 1 : -1}]
+        set yh [expr {$ye + $s * 0.43}]
+        set yc [expr {$ye + $s * 0.28}]
+        lappend out $yc
+        set x [expr {$xm - $w / 2.0}]
+        r poly $x [expr {min($ye, $yh)}] [expr {$x + $w}] [expr {max($ye, $yh)}]
+        r pc [expr {$x + 0.07}] [expr {$yc - 0.08}] [expr {$x + $w - 0.07}] [expr {$yc + 0.08}]
+        keep m1 $net [expr {$x + 0.02}] [expr {$yc - 0.13}] [expr {$x + $w - 0.02}] [expr {$yc + 0.13}]
+    }
+    return $out
+}
+proc leg {l n w} {
+    # leg length for a centre line of l, which Magic extracts and LVS holds to the schematic's l (b 0) within 1%;
+    # each bend is pitch plus w of it
+    return [q [expr {(double($l) - ($n - 1) * ($w + $::RPITCH - 0.5 + $w)) / $n}]]
 }
 proc nseg {l} { set n [expr {int(ceil(double($l) / $::RSEG))}] ; return [expr {$n + $n % 2}] }
 
@@ -187,37 +193,33 @@ proc mim {top bot x y w l} {
     keep m5 $bot [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $w + 0.6}] [expr {$y + $l + 0.6}]
 }
 
-# INPUT PAIR: units of two fingers around a drain, ABBA along a row and BAAB in the next, a dummy at each end;
-# an n-tap across the middle keeps every finger within 20 um of a tie (LU.a)
+# INPUT PAIR: one row of units of two fingers around a drain, ABBA from the left half's outer end and mirrored in
+# the right half, so that both centroids fall on the n-tap strip between the halves; a dummy at each end of a
+# half. Every finger spans the row, and the strip and the ring keep each within 20 um of a tie (LU.a).
 set fw [expr {double($PAIR_W) / $PAIR_NF}]
-set upr [expr {2 * $PAIR_NF / $PAIR_ROWS}]
 set pkind [dict get {pmos p hvpmos hp} $PAIR_DEV]
-set prh [expr {$fw + [below 3] + [above 3]}]
-set pw [expr {($upr * 2 + 3) * $SDW + ($upr * 2 + 2) * $PAIR_L}]
+set hw [expr {($PAIR_NF * 2 + 3) * $SDW + ($PAIR_NF * 2 + 2) * $PAIR_L}]
+set pw [expr {2 * $hw + 1.5}]
 set pwr [expr {$pw + 1.8}]
-set ph [expr {$PAIR_ROWS * $prh + 2.8}]
+set ph [expr {$fw + [below 3] + [above 3] + 1.5}]
 set px0 0 ; set py0 0
 set pxi [expr {$px0 + 0.9}]
 r nwell [expr {$px0 - 0.3}] [expr {$py0 - 0.3}] [expr {$px0 + $pwr + 0.3}] [expr {$py0 + $ph + 0.3}]
-set y [expr {$py0 + 0.6}]
-for {set row 0} {$row < $PAIR_ROWS} {incr row} {
-    if {$row == $PAIR_ROWS / 2} {
-        ring n $PAIR_BODY $px0 [expr {$y + 0.3}] [expr {$px0 + $pwr}] [expr {$y + 0.6}]
-        set ymid [expr {$y + 0.45}]
-        set y [expr {$y + 1.3}]
-    }
-    set swap [expr {($row % 4 == 1) || ($row % 4 == 2)}]
+set y0 [expr {$py0 + 0.6 + [below 3]}]
+set ymid [expr {$y0 + $fw / 2.0}]
+foreach half {0 1} {
     set sd {tail tail} ; set g {tail}
-    for {set i 0} {$i < $upr} {incr i} {
-        set a [expr {(($i % 4 == 0) || ($i % 4 == 3)) != $swap}]
+    for {set j 0} {$j < $PAIR_NF} {incr j} {
+        set i [expr {$half ? $PAIR_NF + $j : $j}]
+        set a [expr {($i % 4 == 0) || ($i % 4 == 3)}]
         lappend sd [expr {$a ? "d1" : "d2"}] tail
         lappend g {*}[expr {$a ? "gp gp" : "gn gn"}]
     }
     lappend sd tail ; lappend g tail
-    set y0 [expr {$y + [below 3]}]
-    mosrow $pkind $pxi $y0 $fw $PAIR_L $sd $g {tail d1 d2} {tail gp gn} [expr {$pxi - 0.3}] [expr {$pxi + $pw + 0.3}]
-    set y [expr {$y0 + $fw + [above 3]}]
+    mosrow $pkind [expr {$pxi + $half * ($hw + 1.5)}] $y0 $fw $PAIR_L $sd $g {tail d1 d2} {tail gp gn} \
+        [expr {$pxi - 0.3}] [expr {$pxi + $pw + 0.3}]
 }
+ring n $PAIR_BODY [expr {$pxi + $hw + 0.6}] $py0 [expr {$pxi + $hw + 0.9}] [expr {$py0 + $ph}]
 ring n $PAIR_BODY $px0 $py0 [expr {$px0 + $pwr}] [expr {$py0 + $ph}]
 
 # RIGHT COLUMN: NMOS block (p-tap ring) under the PMOS block (n-well, n-tap ring)
@@ -247,7 +249,7 @@ set go {d1 d2 ph1 ph2 cma cmb vcms} ; set sdo {vss o1p o1n inp inn chp chn cma v
 set tg1 [concat inp [rep [expr {$tgn / 2}] chp inp] [rep [expr {$tgn / 2}] chn inp]]
 set tg2 [concat inn [rep [expr {$tgn / 2}] chn inn] [rep [expr {$tgn / 2}] chp inn]]
 set tgg [concat [rep $tgn ph1] [rep $tgn ph2]]
-set y [islands n [expr {$y + [below [llength $go]]}] 5 $sdo $go [list \
+set y [islands n [expr {$y + [below [llength $go]]}] 10 $sdo $go [list \
     [list 5 $M5_L {o1p vss o1n} {d1 d2}] \
     [list $tgnw $TGN_L $tg1 $tgg] \
     [list $tgnw $TGN_L $tg2 $tgg] \
@@ -266,9 +268,10 @@ set py1 [expr {$ny1 + 1.0}]
 set y [expr {$py1 + 0.6}]
 # bias mirror: MTB and MBD, MTA and tail source MT, MBW1
 set go {ib1} ; set sdo {vdd tail ib1 tcma tcmb vbw vcp}
-set y [islands p [expr {$y + [below 1]}] 5 $sdo $go [list \
+set y [islands p [expr {$y + [below 1]}] 10 $sdo $go [list \
     [list 5 1 {tcmb vdd ib1} {ib1 ib1}] \
-    [list 5 1 [concat tcma vdd [rep 10 tail vdd]] [rep 21 ib1]] \
+    [list 5 1 {tcma vdd} {ib1}] \
+    [list 10 1 [concat vdd [rep 5 tail vdd]] [rep 10 ib1]] \
     [list 1 1 {vbw vdd} {ib1}]]]
 # chopper PMOS; CMFB pair MA, MB; second-stage sources M7, M8 and their diode MPD
 set go {ph1b ph2b vcms vcm1 vcp} ; set sdo {vdd inp inn chp chn cma tcma cmb tcmb o1p o1n vcp}
@@ -287,28 +290,24 @@ ring n vdd $cx0 $py1 $cx1 $py2
 r nwell [expr {$cx0 - 0.3}] [expr {$py1 - 0.3}] [expr {$cx1 + 0.3}] [expr {$py2 + 0.3}]
 set top [expr {max($py2, $py0 + $ph)}]
 
-# RESISTORS: tier 1 under the devices (ends up), tier 2 over them (ends down)
+# RESISTORS: tier 1 under the devices (ends up), tier 2 over them (ends down); RZ straight, of one leg (n 1)
 proc tier {y0 dir list} {
-    # list: {name a b l w}; returns {name {xa xb yc}}
+    # list: {name a b l w ?n?}; returns {name {xa xb yca ycb}}
     set x 0.0 ; set out {}
     foreach e $list {
-        lassign $e name a b l w
-        set n [nseg $l]
-        set ls [q [expr {double($l) / $n}]]
+        lassign $e name a b l w n
+        if {$n eq {}} { set n [nseg $l] }
+        set ls [leg $l $n $w]
         set y [expr {$dir > 0 ? $y0 : $y0 - $ls}]
         lappend out $name [rstring $name $a $b $x $y $n $ls $w $dir]
         set x [expr {$x + ($n - 1) * ($w + $::RPITCH - 0.5) + $w + 0.9}]
     }
     return $out
 }
-set t1 [tier -1.3 -1 [list [list rl1 d1 dcm $RL_L 0.5] [list rs1 o1p vcms $RS_L 0.5] [list rz1 o1p z1 $RZ_L $RZ_W]]]
-# RDEG over the PMOS block, in the column's spare height, ends down
-set ry0 [expr {$py2 + 2.3}]
-set rn [expr {int(ceil($RDEG_L / ($top - $ry0 - 0.5)))}] ; set rn [expr {$rn + $rn % 2}]
-set rx [expr {$cx1 - 0.6 - ($rn - 1) * $RPITCH - 0.5}]
-set rdeg [rstring rdeg tcma tcmb $rx $ry0 $rn [q [expr {double($RDEG_L) / $rn}]] 0.5 1]
+set t1 [tier -1.3 -1 [list [list rl1 d1 dcm $RL_L 0.5] [list rs1 o1p vcms $RS_L 0.5] [list rz1 o1p z1 $RZ_L $RZ_W 1] \
+    [list rdeg tcma tcmb $RDEG_L 0.5]]]
 set t2 [tier [expr {$top + 1.3}] 1 [list [list rl2 d2 dcm $RL_L 0.5] [list rs2 o1n vcms $RS_L 0.5] \
-    [list rz2 o1n z2 $RZ_L $RZ_W]]]
+    [list rz2 o1n z2 $RZ_L $RZ_W 1]]]
 
 # MIM CAPS over the resistors: top plate's tab to the left, bottom plate's to the right, each ending on a Metal3 pad
 proc pad3 {net x y} {
@@ -351,7 +350,7 @@ proc line {net y points} {
         if {$yp ne {}} { m3 $net $x [expr {min($y, $yp) - 0.15}] [expr {max($y, $yp) + 0.15}] }
     }
 }
-proc rt {t name which} { set e [dict get $t $name] ; return [list [lindex $e $which] [lindex $e 2]] }
+proc rt {t name which} { set e [dict get $t $name] ; return [list [lindex $e $which] [lindex $e [expr {2 + $which}]]] }
 proc tapr {t name which net} { lassign [rt $t $name $which] x y ; tap $net $x $y ; return [list $x $y] }
 proc busy_of {net x} {
     foreach s $::shapes {
@@ -369,9 +368,10 @@ set k 0
 foreach net $cnets { dict set cx $net [expr {$cx0 + 1.5 + 0.8 * $k}] ; incr k }
 # ring taps
 foreach x [list [expr {$xc - 14.4}] [expr {$xc + 14.4}]] {
-    foreach y [list [expr {$py0 + 0.15}] $ymid [expr {$py0 + $ph - 0.15}]] { tap $PAIR_BODY $x $y }
+    foreach y [list [expr {$py0 + 0.15}] [expr {$py0 + $ph - 0.15}]] { tap $PAIR_BODY $x $y }
     track $PAIR_BODY $x
 }
+tap $PAIR_BODY $xc $ymid
 tap vdd [dict get $cx vdd] [expr {$py1 + 0.15}] ; tap vdd [dict get $cx vdd] [expr {$py2 - 0.15}]
 tap vss [dict get $cx vss] [expr {$ny0 + 0.15}] ; tap vss [dict get $cx vss] [expr {$ny1 - 0.15}]
 # resistor and capacitor lines, tier 1
@@ -381,10 +381,8 @@ line dcm  [expr {$y1 - 0.6}] [concat [tapr $t1 rl1 1 dcm] [dict get $cx dcm] {}]
 line o1p  [expr {$y1 - 2.4}] [concat [tapr $t1 rs1 0 o1p] [tapr $t1 rz1 0 o1p] [lindex $c1 1] [lindex $c1 2] [dict get $cx o1p] {}]
 line vcms [expr {$y1 - 3.0}] [concat [tapr $t1 rs1 1 vcms] [lindex $c1 0] [lindex $c1 2] [dict get $cx vcms] {}]
 line z1   [expr {$y1 - 3.6}] [concat [tapr $t1 rz1 1 z1] [lindex $cc1 1] [lindex $cc1 2]]
-# RDEG
-tap tcma [lindex $rdeg 0] [lindex $rdeg 2] ; tap tcmb [lindex $rdeg 1] [lindex $rdeg 2]
-line tcma [expr {$py2 + 0.6}] [concat [lindex $rdeg 0] [lindex $rdeg 2] [dict get $cx tcma] {}]
-line tcmb [expr {$py2 + 1.2}] [concat [lindex $rdeg 1] [lindex $rdeg 2] [dict get $cx tcmb] {}]
+line tcma [expr {$y1 - 1.2}] [concat [tapr $t1 rdeg 0 tcma] [dict get $cx tcma] {}]
+line tcmb [expr {$y1 - 1.8}] [concat [tapr $t1 rdeg 1 tcmb] [dict get $cx tcmb] {}]
 # tier 2
 set y2 [expr {$top + 2.0}]
 line d2   $y2 [concat [tapr $t2 rl2 0 d2] [lindex $cc2 0] [lindex $cc2 2] [dict get $px d2] {}]
@@ -399,7 +397,7 @@ dict for {net x} $cx { track $net $x }
 # across the columns
 foreach net {tail d1 d2} {
     set xr [dict get $cx $net] ; set yb [busy_of $net $xr]
-    m3 $net [dict get $px $net] [expr {$yb - 0.3}] [expr {$py0 + $ph / 2.0}]
+    m3 $net [dict get $px $net] [expr {$yb - 0.3}] [expr {$py0 + $ph - 1.0}]
     m4 $net $yb [expr {[dict get $px $net] - 0.15}] [expr {$xr + 0.15}]
 }
 
