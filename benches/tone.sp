@@ -58,10 +58,12 @@ run
 let vout = v(outp)-v(outn)
 let vsrc = v(sp0)-v(sn)
 let vpin = v(inp)-v(inn)
-let iprobe = -i(vprobe)
+* the probe's charge, integrated on the simulator's own time points: its current is a train of
+* nanosecond spikes that the linearised record would miss
+let qprobe = integ(-i(vprobe))
 meas tran run_at when v(xdut.run)=0.5 rise=1
-linearize vout vsrc vpin iprobe
-wrdata tone.txt vout vsrc vpin iprobe
+linearize vout vsrc vpin qprobe
+wrdata tone.txt vout vsrc vpin qprobe
 rusage all
 .endc
 .end

@@ -34,18 +34,18 @@ def _gain(folder, run, harmonics=1, window=WINDOW):
 
 
 def input_resistance(folder):
-    """Chopped input resistance between the pins, in Ohm, from the probe case's mean current
-    over whole chopper periods, less the electrodes' own leak."""
+    """Chopped input resistance between the pins, in Ohm, from the charge that the probe case's
+    source delivers over whole chopper periods, less the electrodes' own leak."""
     wave = read_wrdata(folder / "tone_rin.txt")
     t0, t1 = PROBE_WINDOW
     periods = math.floor((t1 - t0) / CHOP_PERIOD + 1e-9)
     if periods < 1:
         raise WaveformError("probe window holds no whole chopper period")
-    # whole periods: the sample at the window's end starts the next period
-    samples = wave.column("iprobe")[wave.span(t0, t0 + periods * CHOP_PERIOD)][:-1]
-    if samples.size < 10 * periods:
-        raise wave.fault(f"fewer than {10 * periods} samples in the probe window")
-    current = float(np.mean(samples)) - PROBE_V / ELECTRODE_LEAK
+    charge = wave.column("qprobe")
+    start, end = wave.index(t0), wave.index(t0 + periods * CHOP_PERIOD)
+    if end >= len(wave.time) or end - start < 10 * periods:
+        raise wave.fault(f"the probe record does not hold {periods} chopper periods from {t0:g} s")
+    current = (charge[end] - charge[start]) / (wave.time[end] - wave.time[start]) - PROBE_V / ELECTRODE_LEAK
     if not current > 0:
         raise wave.fault(f"probe current {current:g} A is not positive")
     return PROBE_V / current
@@ -119,7 +119,10 @@ def psr(folder):
 
 
 STARTS = {"pd": 2e-6, "ramp10u": 11e-6, "ramp1m": 1001e-6}   # pd release or end of the supply ramp
+RAMPS = ("ramp10u", "ramp1m")
 SETTLE_BAND = 0.1
+END_WINDOW = 2e-6             # end-of-run levels are means over the last 2 us
+LEVELS = ("cm1", "cm2", "in1p", "in1n", "in2p", "in2n")   # against vcm1, vcm2 and the output common modes
 
 
 def _first_rise(wave, name, level):
@@ -130,10 +133,20 @@ def _first_rise(wave, name, level):
     return float(wave.time[above[0]])
 
 
+def rdy_supply(wave, level):
+    """Lowest supply at which rdy stands at or above level (the logic's threshold), in V."""
+    high = wave.column("vrdy") >= level
+    if not high.any():
+        raise wave.fault(f"vrdy never reaches {level:g} V")
+    return float(np.min(wave.column("vsupply")[high]))
+
+
 def startup(folder):
-    """Latest time for the OTA bias currents to stay within 10% of final, and the logic's start after rdy."""
+    """Latest time for the OTA bias currents to stay within 10% of final, the logic's start after rdy,
+    the supply at which rdy rises, and each OTA's common modes at the end of each run."""
     lines = []
     latest = 0.0
+    lowest = None
     for run, start in STARTS.items():
         wave = read_wrdata(folder / f"startup_{run}.txt")
         tail = wave.span(wave.time[-1] - 5e-6, None)
@@ -153,7 +166,15 @@ def startup(folder):
         running = _first_rise(wave, "vrun", half)
         lines.append(figure_line(f"rdy_{run}_us", 1e6 * (ready - start)))
         lines.append(figure_line(f"run_after_rdy_{run}_us", 1e6 * (running - ready)))
+        if run in RAMPS:
+            level = rdy_supply(wave, half)
+            lowest = level if lowest is None else min(lowest, level)
+            lines.append(figure_line(f"rdy_vdd_{run}_v", level))
+        end = wave.span(wave.time[-1] - END_WINDOW, None)
+        for name in LEVELS:
+            lines.append(figure_line(f"{name}_{run}_mv", 1e3 * float(np.mean(wave.column(name)[end]))))
     lines.append(figure_line("t_up_us", 1e6 * latest))
+    lines.append(figure_line("rdy_vdd_v", lowest))
     return lines
 
 

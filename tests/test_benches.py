@@ -22,11 +22,13 @@ def tone_run(gain_db, vdc_out=0.0, harmonic=0.0, amplitude=SOURCE_V, stop=1.4e-3
 
 
 def probe_run(r_in, stop=0.32e-3):
-    """Probe case: 5 mV held across the pins; the chopped input draws 5 mV / r_in with a ripple at the chopper rate."""
+    """Probe case: 5 mV held across the pins; the chopped input draws 5 mV / r_in with a ripple
+    at the chopper rate; the record holds the integrated charge."""
     time = record(stop=stop, step=0.2e-6)
     current = benches.PROBE_V / r_in + benches.PROBE_V / benches.ELECTRODE_LEAK
-    ripple = 0.4 * current * np.cos(2 * np.pi * time / benches.CHOP_PERIOD)
-    return {"time": time, "vout": 0 * time, "vsrc": 0 * time, "vpin": 0 * time + 5e-3, "iprobe": current + ripple}
+    omega = 2 * np.pi / benches.CHOP_PERIOD
+    charge = current * time + 0.4 * current * np.sin(omega * time) / omega
+    return {"time": time, "vout": 0 * time, "vsrc": 0 * time, "vpin": 0 * time + 5e-3, "qprobe": charge}
 
 
 def test_input_resistance_from_the_probe(tmp_path):
@@ -111,29 +113,85 @@ def test_psr_divides_the_supply_tone_by_the_gain(tmp_path):
     assert float(figures["supply_in_uvpk"]) == pytest.approx(4.0, rel=0.01)
 
 
-def startup_run(settle_us, start, stop=120e-6):
-    time = record(stop=stop, step=0.1e-6)
+def startup_run(settle_us, start, stop=120e-6, ramp=0.0, ready_v=1.05, cm1=0.02, in2=-1e-3, step=0.1e-6):
+    """Bias currents settling with settle_us to 10%, a supply ramping over ramp from 1 us, rdy rising
+    once a ramp passes ready_v or 2 us after a pd release, and fixed end levels."""
+    time = record(stop=stop, step=step)
     current = 5e-6 * (1 - np.exp(-np.clip(time - start, 0, None) / (settle_us * 1e-6 / np.log(10))))
-    ready = np.where(time > start + 2e-6, 1.2, 0.0)
+    supply = np.clip((time - 1e-6) / ramp, 0, 1) * 1.2 if ramp else np.full(time.size, 1.2)
+    ready = np.where(supply >= ready_v if ramp else time > start + 2e-6, supply, 0.0)
     running = np.where(time > start + 30e-6, 1.2, 0.0)
+    flat = np.zeros(time.size)
     return {"time": time, "i1": current, "i2": 0.4 * current, "vrdy": ready, "vrun": running,
-            "vs1": 1.2 - running, "vs2": 1.2 - running, "vsupply": np.full(time.size, 1.2)}
+            "vs1": 1.2 - running, "vs2": 1.2 - running, "vsupply": supply, "cm1": flat + cm1,
+            "cm2": flat - 0.03, "in1p": flat + 2e-3, "in1n": flat - 2e-3, "in2p": flat + in2, "in2n": flat}
+
+
+def write_startup(folder, ready=(1.05, 1.04), cm1=0.02):
+    write(folder / "startup_pd.txt", startup_run(4.0, 2e-6, cm1=cm1))
+    write(folder / "startup_ramp10u.txt", startup_run(9.0, 11e-6, ramp=10e-6, ready_v=ready[0], cm1=cm1, step=0.01e-6))
+    write(folder / "startup_ramp1m.txt", startup_run(3.0, 1001e-6, stop=1.1e-3, ramp=1e-3, ready_v=ready[1], cm1=cm1))
 
 
 def test_startup_latest_time_to_ten_percent(tmp_path):
-    write(tmp_path / "startup_pd.txt", startup_run(4.0, 2e-6))
-    write(tmp_path / "startup_ramp10u.txt", startup_run(9.0, 11e-6))
-    write(tmp_path / "startup_ramp1m.txt", startup_run(3.0, 1001e-6, stop=1.1e-3))
+    write_startup(tmp_path)
     figures = dict(line.split(" = ") for line in benches.startup(tmp_path))
     assert float(figures["t_up_us"]) == pytest.approx(9.0, abs=0.2)
     assert float(figures["run_after_rdy_pd_us"]) == pytest.approx(28.0, abs=0.2)
 
 
-def test_startup_without_current_fails(tmp_path):
+def test_startup_supply_at_rdy_is_the_lower_in_both_orders(tmp_path):
+    for ready in ((1.05, 1.02), (1.02, 1.05)):
+        write_startup(tmp_path, ready=ready)
+        figures = dict(line.split(" = ") for line in benches.startup(tmp_path))
+        assert float(figures["rdy_vdd_v"]) == pytest.approx(1.02, abs=2e-3)
+        assert float(figures["rdy_vdd_ramp1m_v"]) == pytest.approx(ready[1], abs=2e-3)
+
+
+def test_startup_supply_at_rdy_catches_an_early_rdy(tmp_path):
+    """rdy high at 0.65 V of supply on the slow ramp: the figure is that supply, not the final one."""
+    write_startup(tmp_path, ready=(1.05, 0.65))
+    run = startup_run(3.0, 1001e-6, stop=1.1e-3, ramp=1e-3)
+    run["vrdy"] = np.where(run["vsupply"] >= 0.65, run["vsupply"], 0.0)
+    write(tmp_path / "startup_ramp1m.txt", run)
+    figures = dict(line.split(" = ") for line in benches.startup(tmp_path))
+    assert float(figures["rdy_vdd_v"]) == pytest.approx(0.65, abs=2e-3)
+
+
+def test_startup_end_levels_in_millivolts_with_their_signs(tmp_path):
+    write_startup(tmp_path, cm1=-0.045)
+    figures = dict(line.split(" = ") for line in benches.startup(tmp_path))
     for run in ("pd", "ramp10u", "ramp1m"):
-        columns = startup_run(4.0, 2e-6, stop=1.1e-3 if run == "ramp1m" else 120e-6)
-        columns["i1"] = np.zeros(columns["time"].size)
-        write(tmp_path / f"startup_{run}.txt", columns)
+        assert float(figures[f"cm1_{run}_mv"]) == pytest.approx(-45.0, abs=1e-6)
+        assert float(figures[f"cm2_{run}_mv"]) == pytest.approx(-30.0, abs=1e-6)
+        assert float(figures[f"in1p_{run}_mv"]) == pytest.approx(2.0, abs=1e-6)
+        assert float(figures[f"in1n_{run}_mv"]) == pytest.approx(-2.0, abs=1e-6)
+        assert float(figures[f"in2p_{run}_mv"]) == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_startup_without_rdy_fails(tmp_path):
+    write_startup(tmp_path)
+    run = startup_run(3.0, 1001e-6, stop=1.1e-3, ramp=1e-3)
+    run["vrdy"] = np.zeros(run["time"].size)
+    write(tmp_path / "startup_ramp1m.txt", run)
+    with pytest.raises(WaveformError, match="vrdy never reaches"):
+        benches.startup(tmp_path)
+
+
+def test_startup_without_a_level_column_fails(tmp_path):
+    write_startup(tmp_path)
+    run = startup_run(4.0, 2e-6)
+    del run["in2n"]
+    write(tmp_path / "startup_pd.txt", run)
+    with pytest.raises(WaveformError, match="in2n"):
+        benches.startup(tmp_path)
+
+
+def test_startup_without_current_fails(tmp_path):
+    write_startup(tmp_path)
+    run = startup_run(4.0, 2e-6)
+    run["i1"] = np.zeros(run["time"].size)
+    write(tmp_path / "startup_pd.txt", run)
     with pytest.raises(WaveformError, match="no bias current"):
         benches.startup(tmp_path)
 
