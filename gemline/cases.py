@@ -20,7 +20,8 @@ KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # CASES: parameter changes against the deck's defaults
 CASES = {
     "tone": {"rin": {"amp": "0", "probe": "1", "tstop": "0.3m"}, "hi": {}, "dc": {"vdc": "50m"}, "lo": {"amp": "2m", "rhi": "0"}},
-    "startup": {"pd": {}, "ramp10u": {"pdhigh": "0"}, "ramp1m": {"pdhigh": "0", "tramp": "1m", "tstop": "1.1m"}},
+    "startup": {"pd": {}, "ramp10u": {"pdhigh": "0", "tramp": "10u"},
+                "ramp1m": {"pdhigh": "0", "tramp": "1m", "tstop": "1.3m", "tmax": "1u"}},
 }
 
 # MEASURED: a case whose figure sets a parameter of the cases after it (the electrodes start
