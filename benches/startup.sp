@@ -46,8 +46,6 @@ xstage2 vdd vss lp ln o2p o2n settle2 rng ib2 vcm2 vpr1 vprn stage2
 clp o2p vss 2p
 cln o2n vss 2p
 
-* the supply check's pnp stops the step at its trip with 'timestep too small' at the default tolerances
-.option abstol=1e-14 chgtol=1e-16
 .tran 0.1u {tstop} 0 {tmax} uic
 .control
 set wr_singlescale
