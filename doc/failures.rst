@@ -193,3 +193,97 @@ dcpath bench therefore powers up from zero with uic and settles for 60 ms, and t
 holds only the bias cell and the pseudo-resistors, whose operating point converges. The pm and
 noise benches need an operating point for .ac and .noise; an optran settle on the bias cell
 stopped with 'timestep too small' at power-up, so they give no figure yet.
+
+Electrode DC tolerance, attempt 2: bounded pseudo-resistor
+----------------------------------------------------------
+
+With the thick-oxide pairs and fb1's bounded element the 50 mV case at tt (tone bench on the
+schematic core, Cf1 7 um, one lpf section) gave 56.81 dB against 59.07 dB without the DC, a
+shift of 2.26 dB, with stage 2 at 1.28 of its swing. The probe case had measured the chopped
+input resistance from the linearised record of its spiky current and read 2.9 MOhm, so the
+electrodes started 2 mV from equilibrium and the pins drifted 79 uV over the window; the
+probe now integrates its charge on the simulator's own time points (1.19 MOhm at tt on the
+extracted core).
+
+Cause: when settle1 ends, Cf1 keeps the output at zero while the input square stands at one of
+its levels, so OTA1's output square sits G1 times the pins' DC off centre (about -0.14 V
+differential at tt). The bounded element conducts its full current one way in one half period
+and the other way in the next, so under a square larger than its 0.1 V knee it carries almost
+no net current, and the offset decays only at about 0.2 V/ms. The output chopper turns the
+offset into a 50 kHz square at the lpf, which passed it 12.5 dB down; stage 2 amplified it ten
+times (ripple +/-0.25 V) and Cin2 kept the ripple's value at the instant settle2 ended
+(+0.4 V of offset).
+
+Fix tried: a second RC section in lpf, which takes the 50 kHz ripple 25 dB down for 0.15 dB
+more loss at 1 kHz. The offset's slow decay stays; a DC path that sees the average over a whole
+chopper period (a chopper-synchronous switched-capacitor servo sampling both phases) is the
+candidate for the next attempt.
+
+Electrode DC tolerance, attempt 3: second lpf section
+-----------------------------------------------------
+
+With the second RC section in lpf and Cf1 at 6.6 um, the tone bench at tt on the extracted core
+gave 60.62 dB without and 57.91 dB with 50 mV of electrode DC, a shift of 2.71 dB. Stage 2 now
+peaks at 0.62 of its swing instead of 1.28, and the plain and exponential baselines agree to
+0.003 dB, so the loss is in the channel and not in the fit. The pins drifted -201 uV over the
+window although they started at the equilibrium from the measured 1.19 MOhm.
+
+Cause: with the input and output common modes at 3/12 of vdd, the electrode-DC square
+(+/-0.165 V on each side) and the settle residual take one output of OTA1 down to about 0.1 V
+each half period, below the 0.19 V that its second stage needs, so OTA1's loop gain collapses
+for part of every period (design review D-R2). The first cut, with its outputs at 5/12 of vdd,
+lost 0.76 dB. The row stays open with 2.71 dB at tt as its best figure on this design.
+
+Next attempt: set OTA1's input common mode apart from its output common mode, so the outputs can
+sit near 5/12 of vdd while the thick-oxide pair's inputs stay near 3/12. One way is to return
+fb1's pseudo-resistor to a tap of a resistor chain between the outputs whose middle is pulled
+down to ground, which also shows the element only a fraction of the square, keeping it in its
+linear region so that the settle residual decays; its cost is the element's noise, which grows
+as the square root of the tap ratio's inverse.
+
+Supply check in the bias cell
+-----------------------------
+
+rdy must wait for about 1.0 V of supply. A replica of the thick-oxide pair cannot set that
+threshold: its Vsg spreads 0.22 V over the corners. A check built from two pnpMPA diodes
+(1 and 8 units) and a PTAT drop against vdd tripped at 1.02 to 1.06 V over the corners and
+0 to 70 C. Its first comparator read 'ready' at 0.55 V with its mirror dead, and a symmetric
+version at 0.60 V; swapping the inputs fixed that. But ngspice stopped with 'timestep too
+small' on the pnp at the trip in every bench that ramps the supply, and only tighter tolerances
+(five to eight times the CPU) got through it. The check was taken out again; rdy still rises
+near 0.6 V (startup bench, row rdy_supply), and the item stands in signoff/pending.
+
+Extracted core too slow to simulate
+-----------------------------------
+
+The first core layout drew each rppd as straight segments joined by Metal1, so Magic extracted
+240 rppd devices and about 2,900 capacitors, and the pair as 120 fingers. A channel transient
+ran two to four and a half times slower than with the schematic core. Each rppd is now one bent
+body, the pair is one row of 14 fingers per device mirrored about a centre n-tap strip, and the
+chopper and tail devices have 10 um fingers: the extracted core holds 7 rppd, 60 thick-oxide and
+57 thin-oxide devices and 383 capacitors, and runs about 1.3 to 1.5 times the schematic core.
+With the schematic's b = 0, LVS holds a bent resistor's centre line to its length within 1%, so
+the legs are sized for that; the kit's model counts a bend a little shorter, which puts the
+silicon about 0.9% low on RL and RS.
+
+Operating points for pm and noise
+---------------------------------
+
+The pm and noise benches need a DC operating point for .ac and .noise. The whole static
+channel's plain op converged by gmin stepping at tt and slow (about 70 s) but not at fast, and
+an optran settle on the bias cell stopped with 'timestep too small' at power-up. A power-up
+transient followed by .nodeset lines from its final state gave an op in 7 Newton iterations
+for the first configuration, but moving to the next configuration in the same ngspice process
+failed and fell back to the transient op, which the runner rejects. Each configuration is
+being moved into its own ngspice process.
+
+Settle sequence after a long power-down
+---------------------------------------
+
+After a long pd with 50 mV of electrode DC the pins hold nearly the whole 50 mV and return to
+their chopped equilibrium with the 0.8 ms mode, while settle2 ends 140 us after the reset. OTA1
+clips for about 2.5 ms, and stage 2 then takes a large step at its input. fb2's bounded element,
+seen through its 1/101 tap, brings stage 2 back with about 1/(2 pi fHP2), some 25 ms at tt, so
+the channel recovers in roughly 0.1 s (estimate from fHP2 at tt, no run) instead of the seconds
+of the first cut. A longer settle after reset would make every bench's transient several
+milliseconds long; the logic's settle after a long power-down is not changed yet.
