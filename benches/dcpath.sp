@@ -3,28 +3,29 @@ GEMLINE-CHOPPER dcpath bench: DC paths of both OTA inputs, settled from power-up
 .include spice/stage2.spice
 .include benches/electrode.spice
 
-* The channel powers up from zero (uic) with the choppers held in phase 1. The settle switches
-* close for the first 200 us and 300 us, as after a reset, and then every OTA input holds its
+* The supply rises from zero (uic) with pd high, pd falls at 5 us as in the tone bench, and the
+* choppers stay in phase 1. The settle switches stay closed until 250 us and 350 us, as after a
+* reset, and then every OTA input holds its
 * DC level through its pseudo-resistors alone for 60 ms, about five times the slowest of their
 * time constants (gp of stage 1: about 13 pF on 0.8 GOhm at tt). Figures at 60 ms, drift
 * against 30 ms.
 
 * SUPPLY, BIAS CELL, CONTROL
-vsup vsrc 0 pwl(0 0 10u {vdd})
+vsup vsrc 0 pwl(0 0 1u {vdd})
 rsup vsrc vdd 1
 vss vss 0 0
-vpd pd 0 0
+vpd pd 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
 xbias vdd vss pd ib1 ib2 vcm1 vcm2 vpr1 vprn rdy bias
-vph1 ph1 0 pwl(0 0 10u {vdd})
+vph1 ph1 0 pwl(0 0 1u {vdd})
 vph1b ph1b 0 0
 vph2 ph2 0 0
-vph2b ph2b 0 pwl(0 0 10u {vdd})
-vsettle1 settle1 0 pwl(0 0 10u {vdd} 200u {vdd} 201u 0)
-vsettle2 settle2 0 pwl(0 0 10u {vdd} 300u {vdd} 301u 0)
-vrng rng 0 pwl(0 0 10u {vdd})
+vph2b ph2b 0 pwl(0 0 1u {vdd})
+vsettle1 settle1 0 pwl(0 0 1u {vdd} 250u {vdd} 251u 0)
+vsettle2 settle2 0 pwl(0 0 1u {vdd} 350u {vdd} 351u 0)
+vrng rng 0 pwl(0 0 1u {vdd})
 
 * CHANNEL SIGNAL PATH
-vcm cm 0 pwl(0 0 10u {vdd/2})
+vcm cm 0 pwl(0 0 1u {vdd/2})
 xelp cm inp electrode
 xeln cm inn electrode
 xstage1 vdd vss inp inn ph1 ph1b ph2 ph2b settle1 o1p o1n ib1 vcm1 vpr1 vprn stage1
