@@ -1,25 +1,47 @@
 # GEMLINE-CHOPPER
 
-GEMLINE-CHOPPER is one neural-recording front-end channel in IHP SG13G2 (sg13_lv devices only,
-one 1.2 V supply from 1.08 to 1.32 V, 0 to 70 C). The input chopper's transmission gates sit
-directly on the electrode pins, so the electrode's interface capacitance is the charge
-reservoir (direct chopper input). A fully differential two-stage Miller OTA with capacitor
-feedback gives 40 dB at the 50 kHz carrier, an output chopper and an RC low-pass bring the
-signal back to baseband, and an AC-coupled second stage adds 20 dB (range_hi = 1) or 0 dB
-(range_hi = 0). A constant-gm bias and a small controller (chop_ctrl) power the channel up,
-settle its feedback networks and switch its range.
+GEMLINE-CHOPPER is one neural-recording front-end channel in IHP SG13G2 (one 1.2 V supply from
+1.08 to 1.32 V, 0 to 70 C). The input chopper's transmission gates sit directly on the electrode
+pins, so the electrode's interface capacitance is the charge reservoir (direct chopper input). A
+fully differential two-stage Miller OTA with capacitor feedback gives 40 dB at the 50 kHz
+carrier, an output chopper and a two-section RC low-pass bring the signal back to baseband, and
+an AC-coupled second stage adds 20 dB (range_hi = 1) or 0 dB (range_hi = 0). A constant-gm bias
+and a small controller (chop_ctrl) power the channel up, settle its feedback networks and switch
+its range.
 
 ```
             +----------------------- stage 1 -----------------------+
  inp ------>| core: input chopper (4 TG) -> OTA1 (fully diff. Miller) |--> o1p/o1n
  inn ------>| fb1:  Cin1 10 pF, Cf1, pseudo-resistors, settle network |
             +---------------------------------------------------------+
- o1p/o1n -> chop_out (4 TG) -> lpf (rppd, cap_cmim) -> stage 2: ota2 + fb2 (Cf2 1 or 10 units) -> outp/outn
+ o1p/o1n -> chop_out (4 TG) -> lpf (2 x rppd, cap_cmim) -> stage 2: ota2 + fb2 (Cf2 1 or 10 units) -> outp/outn
 
  clk ------> clkgen (non-overlapping phases ph1 ph1b ph2 ph2b, held in phase 1 while run = 0)
  clk, pd, range_hi, rdy -> chop_ctrl (gate netlist in Icarus, kit cells to the analog side) -> run settle1 settle2 rng
- pd -------> bias (constant-gm, start-up, rdy) -> ib1 ib2 vcm1 vcm2 vpr1
+ pd -------> bias (constant-gm, start-up, rdy) -> ib1 ib2 vcm1 vcm2 vpr1 vprn
 ```
+
+## Design
+
+- Both OTAs have thick-oxide (sg13_hv) PMOS input pairs with their bodies on the tail. The
+  kit's thin-oxide devices draw gate current, which the pseudo-resistors had to carry and whose
+  shot noise led the stage-1 noise when hot. OTA1's pair is 2000 um x 0.5 um per side at 50 uA;
+  its open-loop input noise at 50 kHz is about 5 nV/rtHz.
+- The thick-oxide pair needs 0.64 V of Vsg at slow, so both common-mode references sit at 3/12
+  of vdd (0.27 V at 1.08 V). OTA1's loads and second stage are at L = 2 um so that the second
+  stage saturates there, and the CMFB pairs are degenerated lightly enough to hold each output
+  common mode within 45 mV of its reference.
+- Each OTA has two start-up pull-downs on its outputs, gated by the sensed output common mode,
+  so the state with a starved pair and the outputs near vdd cannot hold.
+- fb1's pseudo-resistor is a PMOS and an NMOS in series per side, their gates from replicas in
+  the bias cell (100 copies of each device, the same bodies, 8 nA each). Whichever way the
+  output swings, the device whose source sits at the input common mode limits the current, so
+  the element is symmetric and bounded (about 40 to 260 pA over the corners).
+- fb2 uses the same element, longer, from OTA2's input to a 1/101 tap of a resistor chain
+  between its outputs, so the feedback resistance is a hundred times the element's while the
+  input's own leakage sees only the element; the switches on OTA2's inputs are NMOS only.
+- The core (input chopper and OTA1) is drawn in layout/core.tcl (Magic) with a common-centroid
+  input pair, dummies and guard rings; every channel bench simulates it extracted.
 
 ## Results
 
@@ -67,13 +89,16 @@ means that everything that failed stands in the pending list.
 ## Set-up and use
 
 ```
-make            # netlists (xschem), synthesis (Yosys), co-simulation image (Icarus), typical figures of every bench
+make            # netlists (xschem), synthesis (Yosys), co-simulation image (Icarus), core layout (Magic), typical figures of every bench
 make test       # pytest, then signoff run on each configuration in signoff/
+make crossings  # outside CI: the shortest benches at the crossings of the ranges (doc/crossings.rst)
+make mismatch   # outside CI: the tone bench over 10 fixed-seed mismatch samples at tt
 ```
 
 `make` and `make test` need the kit under `PDK_ROOT` (default /opt/pdk), xschem, ngspice with its
-Icarus bridge, Icarus Verilog, Yosys and `signoff` on the PATH, and Python 3.11 with numpy and
-scipy (`pip install ".[test]"`). `.ci/run` installs the packages and runs `make test`.
+Icarus bridge, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module
+(/opt/eda/bin/python) and `signoff` on the PATH, and Python 3.11 with numpy and scipy
+(`pip install ".[test]"`). `.ci/run` installs the packages and runs `make test`.
 
 ## Layout of the repository
 
@@ -81,9 +106,10 @@ scipy (`pip install ".[test]"`). `.ci/run` installs the packages and runs `make 
 |---|---|
 | xschem/ | leaf schematics: core, fb1, chop_out, lpf, ota2, fb2, bias, clkgen |
 | spice/ | stage1, stage2 and channel, which only wire leaves; chop_ctrl's co-simulation wrapper |
-| benches/ | ngspice decks: tone, modes, psr, noise, startup |
+| layout/ | the core's Magic script, the step that adds EXTBlock, and the plot of the layout |
+| benches/ | ngspice decks: tone, modes, psr, noise, pm, startup, dcpath, pr, the electrode model; the crossings and mismatch configurations |
 | rtl/, tb/, flow/ | chop_ctrl, its Icarus bench and reset test, its synthesis script |
-| gemline/ | measurement code: waveform reading, tone fits, gain, THD, supply figure, bench figures, the case runner and the loop-gain bench (pm) |
+| gemline/ | measurement code: waveform reading, tone fits, gain, THD, supply figure, bench figures, the case runner, loop gain and noise arithmetic |
 | tests/ | pytest with known-answer waveforms (tests/cases, written by tests/make_cases.py) and faults/ |
 | signoff/ | configurations, locked limits (copied from the lock) and the pending list |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, crossings, core layout picture |
