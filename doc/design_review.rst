@@ -166,15 +166,27 @@ bench deck run with the corner's kit models while designing; the sign-off run in
      - rdy rose near 0.6 V of supply on a 1 ms ramp; the startup bench ran the OTAs open loop.
      - moderate
      - Start-up pull-downs on each OTA's outputs, gated by the sensed output common mode, so
-       the state with a starved pair cannot hold.
-       The supply check on rdy is not built yet.
-     - Not covered yet: the closed-loop supply ramps stand in signoff/pending.
+       the state with a starved pair cannot hold. A supply check on rdy (pnp trip near
+       1.04 V) was built and taken out again, as ngspice stopped at its trip in every bench
+       that ramps the supply (Design failures, supply check in the bias cell).
+     - startup bench, which now ramps both closed stages with the logic (design run, schematic
+       with the extracted core): both stages end within 45 mV of their references at tt and
+       fast; at slow on the 1 ms ramp rdy rises at 0.63 V, settle1 ends at 0.70 V of supply,
+       and OTA1's output common mode ends 190 mV high with its input 100 mV above it. Rows
+       rdy_supply and startup_cm1/cm2_ramp1m stand in signoff/pending.
    * - D8
      - The dc_shift figure depended on the fit, and the pins drifted by more than the tone over
        the window because the .ic equilibrium used the nominal Cin1.
      - serious
-     - Not fixed yet.
-     - Stands in signoff/pending.
+     - A probe case of the tone bench measures the corner's chopped input resistance from
+       the charge its source delivers (1.19 MOhm at tt on the extracted core, against 0.94 MOhm
+       from the plain formula), and the electrodes start at that equilibrium; the dc case's
+       gain is fitted with two baselines and their spread printed; a pytest case holds a tone
+       on a drift as large as the tone.
+     - tone bench at tt (design run, extracted core): baselines agree to 0.003 dB (row
+       dc_fit_spread), but the pins still drift -201 uV over the window (row pins_drift_dc,
+       in signoff/pending): the electrode-DC case does not reach a steady state (Design
+       failures, attempt 3).
    * - D9
      - ``make`` stopped at the first missed row and ran benches one at a time.
      - moderate
@@ -204,9 +216,10 @@ bench deck run with the corner's kit models while designing; the sign-off run in
      - After a long power-down the pins hold nearly the whole 50 mV and settle with 0.8 ms,
        while settle2 ends at 140 us; stage 2 saturates and recovers only through fb2.
      - serious
-     - Not built yet. fb2's bounded element now recovers stage 2 in about 1/fHP2 (tens of ms)
-       instead of seconds; the logic's settle after a long power-down is still to change.
-     - Stands in signoff/pending (recovery run outside CI).
+     - Not built yet. fb2's bounded element behind its 1/101 tap brings stage 2 back in about
+       1/(2 pi fHP2), some 25 ms at tt, instead of seconds (estimate, no run); the logic's
+       settle after a long power-down is still to change.
+     - Stands in signoff/pending (settle-after-pd); the recovery run outside CI is not run.
    * - D-R5
      - Settle ends before either OTA can work on a 1 ms ramp.
      - moderate
