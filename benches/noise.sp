@@ -33,6 +33,12 @@ vsettle2 settle2 0 dc 0 pwl(0 0 50u {vdd} 300u {vdd} 301u 0)
 vrng rng 0 dc {vdd} pwl(0 0 50u {vdd})
 btemp tk 0 v=temper
 
+* TIME-STEP AID
+* Breakpoints every 0.25 us over the first 100 us, on a bench node alone: with longer steps the
+* supply check's pnp stops the slow-corner power-up with 'timestep too small' at 97% of the ramp.
+vtick tick 0 pulse(0 1 0 0.1u 0.1u 0.05u 0.25u 400)
+rtick tick 0 1k
+
 * ELECTRODE MODELS, SIGNAL BETWEEN THEIR FAR ENDS
 * benches/electrode.spice written out, so that its resistors' noise can be switched
 vcm cm 0 dc {vdd/2} pwl(0 0 50u {vdd/2})
@@ -70,11 +76,11 @@ option sparse
 * SETTLED OPERATING POINT
 * The plain op needs gmin stepping and fails at some corners, and the transient fallback
 * leaves the pseudo-resistor nodes unsettled. The channel is powered up (settle switches
-* closed for 200 and 300 us, as after a reset), its node voltages after 3 ms become .nodeset
+* closed for 200 and 300 us, as after a reset), its node voltages after 60 ms become .nodeset
 * lines of the expanded deck, and that deck is loaded again: the op is then Newton's exact
 * dc solution from a settled state. copynodesets extends the nodesets to the resistors'
 * internal nodes, without which Newton meets a singular matrix there.
-tran 1m 3m 0 2m uic
+tran 1m 60m 0 2m uic
 let last = length(time) - 1
 let celsius = v(tk)[last]
 set celsius = "$&celsius"
@@ -85,6 +91,7 @@ shell 'sed -e s/^.ic/.nodeset/ settled.ic >> settled.sp'
 echo .option copynodesets >> settled.sp
 echo .temp $celsius >> settled.sp
 echo .end >> settled.sp
+remcirc
 source settled.sp
 
 op

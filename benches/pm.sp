@@ -8,25 +8,37 @@ GEMLINE-CHOPPER pm bench: loop gain of each OTA loop in its own network and load
 .include build/xschem/bias.spice
 .include benches/electrode.spice
 
+* CONFIGURATION
+* normal (settle = 0) or settle mode (settle = 1), high (rhi = 1) or low range (rhi = 0);
+* gemline.pm runs each configuration in its own ngspice process with these overridden
+.param settle=0 rhi=1 tramp=50u
+
 * SUPPLY, BIAS CELL AND HELD CONTROLS
-* the pwl ramps power the channel up in the settling run; the control block writes these
-* sources afresh for each later configuration
-vsup vsrc 0 dc {vdd} pwl(0 0 50u {vdd})
+* The supply ramps from zero and the settle switches close for 150 and 250 us after it, as
+* after a reset, before they take the configuration's level; the dc values are the same final
+* levels for the operating point.
+vsup vsrc 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsup vsrc vdd 1
 vss vss 0 0
 vpd pd 0 0
 xbias vdd vss pd ib1 ib2 vcm1 vcm2 vpr1 vprn rdy bias
-vph1 ph1 0 dc {vdd} pwl(0 0 50u {vdd})
+vph1 ph1 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vph1b ph1b 0 0
 vph2 ph2 0 0
-vph2b ph2b 0 dc {vdd} pwl(0 0 50u {vdd})
-vsettle1 settle1 0 dc 0 pwl(0 0 50u {vdd} 200u {vdd} 201u 0)
-vsettle2 settle2 0 dc 0 pwl(0 0 50u {vdd} 300u {vdd} 301u 0)
-vrng rng 0 dc {vdd} pwl(0 0 50u {vdd})
+vph2b ph2b 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vsettle1 settle1 0 dc {settle*vdd} pwl(0 0 {tramp} {vdd} {tramp+150u} {vdd} {tramp+151u} {settle*vdd})
+vsettle2 settle2 0 dc {settle*vdd} pwl(0 0 {tramp} {vdd} {tramp+250u} {vdd} {tramp+251u} {settle*vdd})
+vrng rng 0 dc {rhi*vdd} pwl(0 0 {tramp} {rhi*vdd})
 btemp tk 0 v=temper
 
+* TIME-STEP AID
+* Breakpoints every 0.25 us over the first 100 us, on a bench node alone: with longer steps the
+* supply check's pnp stops the slow-corner power-up with 'timestep too small' at 97% of the ramp.
+vtick tick 0 pulse(0 1 0 0.1u 0.1u 0.05u 0.25u 400)
+rtick tick 0 1k
+
 * ELECTRODES
-vcm cm 0 dc {vdd/2} pwl(0 0 50u {vdd/2})
+vcm cm 0 dc {vdd/2} pwl(0 0 {tramp} {vdd/2})
 xelp cm inp electrode
 xeln cm inn electrode
 
@@ -61,179 +73,121 @@ cl2p o2p vss 2p
 cl2n o2n vss 2p
 
 .control
-* SETTLED OPERATING POINTS
-* The plain op of this circuit needs gmin stepping (70 s at tt) and fails at fast, and ngspice's
+* SETTLED OPERATING POINT
+* The plain op of this circuit needs gmin stepping and fails at some corners, and ngspice's
 * transient fallback leaves the pseudo-resistor nodes where 10 us left them. The channel is
-* powered up instead in the normal high-range configuration (supply ramp, settle switches closed
-* for 200 and 300 us as after a reset). Its node voltages after 3 ms become .nodeset lines of
-* the expanded deck, which is loaded again, so the op is Newton's exact dc solution from a
-* settled state. Each later configuration is reached the way the channel reaches it, by a
-* 1 ms transient from the last settled op in which one control switches, and gets its nodesets
-* from there. copynodesets extends the nodesets to the resistors' internal nodes, without which
-* Newton meets a singular matrix there.
-tran 1m 3m 0 2m uic
+* powered up instead, and its node voltages after 60 ms (five times the slowest pseudo-resistor
+* time constant) become .nodeset lines of the expanded deck, which is loaded again: the op is
+* then Newton's exact dc solution from a settled state. The nodesets hold every node while the
+* devices take their first iteration, which a plain op after the transient does not, and that
+* one moves the nodes far enough for Newton to fail.
+tran 1m 60m 0 2m uic
 let last = length(time) - 1
 let tran_in1 = v(g1p)[last] - (v(o1p)[last] + v(o1n)[last])/2
 let tran_in2 = v(g2p)[last] - (v(o2p)[last] + v(o2n)[last])/2
 let celsius = v(tk)[last]
-let supply = @vsup[dc]
-let half = supply/2
 set tran_in1 = "$&tran_in1"
 set tran_in2 = "$&tran_in2"
 set celsius = "$&celsius"
-set supply = "$&supply"
-set half = "$&half"
 listing r > expanded.sp
-shell 'grep -v -F -x .end expanded.sp | grep -v -e "^vsup " -e "^vph1 " -e "^vph2b " -e "^vcm " -e "^vsettle" -e "^vrng " > base.sp'
+wrnodev settled.ic
+shell 'grep -v -F -x .end expanded.sp > settled.sp'
+shell 'sed -e s/^.ic/.nodeset/ settled.ic >> settled.sp'
+echo .option copynodesets >> settled.sp
+echo .temp $celsius >> settled.sp
+echo .end >> settled.sp
+remcirc
+source settled.sp
+op
+let in1 = v(g1p) - (v(o1p) + v(o1n))/2
+let in2 = v(g2p) - (v(o2p) + v(o2n))/2
+let op_in1_mv = 1000*in1
+let op_in2_mv = 1000*in2
+let op_cm1_mv = 1000*((v(o1p) + v(o1n))/2 - v(vcm1))
+let op_cm2_mv = 1000*((v(o2p) + v(o2n))/2 - v(vcm2))
+let drift_in1_mv = 1000*(in1 - $tran_in1)
+let drift_in2_mv = 1000*(in2 - $tran_in2)
+print op_in1_mv op_in2_mv op_cm1_mv op_cm2_mv drift_in1_mv drift_in2_mv
 
-* configurations in the order of the transitions: each differs from the last in one control
-set vset = 0
-set vrange = $supply
-foreach step 1 2 3 4
-  set pset = $vset
-  set prange = $vrange
-  set mode = normal
-  set range = hi
-  if $step = 2
-    set range = lo
-    set vrange = 0
+* AC INJECTIONS
+* One ac run per injection. Differential and common-mode injections do not mix in
+* the symmetrical circuit, so each run drives one of each, on different stages:
+* dmv and dmi are Middlebrook's voltage and current injections at the OTA outputs,
+* cms a current into the common-mode sense node, cmo a common-mode current into
+* the outputs.
+foreach run 1 2 3 4
+  alter vi1p acmag = 0
+  alter vi1n acmag = 0
+  alter ii1p acmag = 0
+  alter ii1n acmag = 0
+  alter is1 acmag = 0
+  alter vi2p acmag = 0
+  alter vi2n acmag = 0
+  alter ii2p acmag = 0
+  alter ii2n acmag = 0
+  alter is2 acmag = 0
+  if $run = 1
+    alter vi1p acmag = 0.5
+    alter vi1p acphase = 0
+    alter vi1n acmag = 0.5
+    alter vi1n acphase = 180
+    alter is2 acmag = 1
   end
-  if $step = 3
-    set mode = settle
-    set range = lo
-    set vset = $supply
+  if $run = 2
+    alter ii1p acmag = 0.5
+    alter ii1p acphase = 0
+    alter ii1n acmag = 0.5
+    alter ii1n acphase = 180
+    alter ii2p acmag = 1
+    alter ii2p acphase = 0
+    alter ii2n acmag = 1
+    alter ii2n acphase = 0
   end
-  if $step = 4
-    set mode = settle
-    set vrange = $supply
+  if $run = 3
+    alter is1 acmag = 1
+    alter vi2p acmag = 0.5
+    alter vi2p acphase = 0
+    alter vi2n acmag = 0.5
+    alter vi2n acphase = 180
   end
-  if $step > 1
-    shell 'cp base.sp configured.sp'
-    echo vsup vsrc 0 dc $supply >> configured.sp
-    echo vph1 ph1 0 dc $supply >> configured.sp
-    echo vph2b ph2b 0 dc $supply >> configured.sp
-    echo vcm cm 0 dc $half >> configured.sp
-    echo vsettle1 settle1 0 dc $pset pwl(0 $pset 10u $pset 11u $vset) >> configured.sp
-    echo vsettle2 settle2 0 dc $pset pwl(0 $pset 10u $pset 11u $vset) >> configured.sp
-    echo vrng rng 0 dc $prange pwl(0 $prange 10u $prange 11u $vrange) >> configured.sp
-    shell 'sed -e s/^.ic/.nodeset/ settled.ic >> configured.sp'
-    echo .option copynodesets >> configured.sp
-    echo .temp $celsius >> configured.sp
-    echo .end >> configured.sp
-    remcirc
-    source configured.sp
-    tran 100u 1m 0 100u
-    let last = length(time) - 1
-    let tran_in1 = v(g1p)[last] - (v(o1p)[last] + v(o1n)[last])/2
-    let tran_in2 = v(g2p)[last] - (v(o2p)[last] + v(o2n)[last])/2
-    set tran_in1 = "$&tran_in1"
-    set tran_in2 = "$&tran_in2"
+  if $run = 4
+    alter ii1p acmag = 1
+    alter ii1p acphase = 0
+    alter ii1n acmag = 1
+    alter ii1n acphase = 0
+    alter ii2p acmag = 0.5
+    alter ii2p acphase = 0
+    alter ii2n acmag = 0.5
+    alter ii2n acphase = 180
   end
-  wrnodev settled.ic
-  remcirc
-  shell 'cp base.sp settled.sp'
-  echo vsup vsrc 0 dc $supply >> settled.sp
-  echo vph1 ph1 0 dc $supply >> settled.sp
-  echo vph2b ph2b 0 dc $supply >> settled.sp
-  echo vcm cm 0 dc $half >> settled.sp
-  echo vsettle1 settle1 0 dc $vset >> settled.sp
-  echo vsettle2 settle2 0 dc $vset >> settled.sp
-  echo vrng rng 0 dc $vrange >> settled.sp
-  shell 'sed -e s/^.ic/.nodeset/ settled.ic >> settled.sp'
-  echo .option copynodesets >> settled.sp
-  echo .temp $celsius >> settled.sp
-  echo .end >> settled.sp
-  source settled.sp
-  op
-  let in1 = v(g1p) - (v(o1p) + v(o1n))/2
-  let in2 = v(g2p) - (v(o2p) + v(o2n))/2
-  let op_in1_{$mode}_{$range}_mv = 1000*in1
-  let op_in2_{$mode}_{$range}_mv = 1000*in2
-  let op_cm1_{$mode}_{$range}_mv = 1000*((v(o1p) + v(o1n))/2 - v(vcm1))
-  let op_cm2_{$mode}_{$range}_mv = 1000*((v(o2p) + v(o2n))/2 - v(vcm2))
-  let drift_in1_{$mode}_{$range}_mv = 1000*(in1 - $tran_in1)
-  let drift_in2_{$mode}_{$range}_mv = 1000*(in2 - $tran_in2)
-  print op_in1_{$mode}_{$range}_mv op_in2_{$mode}_{$range}_mv op_cm1_{$mode}_{$range}_mv op_cm2_{$mode}_{$range}_mv drift_in1_{$mode}_{$range}_mv drift_in2_{$mode}_{$range}_mv
-
-  * One ac run per injection. Differential and common-mode injections do not mix in
-  * the symmetrical circuit, so each run drives one of each, on different stages:
-  * dmv and dmi are Middlebrook's voltage and current injections at the OTA outputs,
-  * cms a current into the common-mode sense node, cmo a common-mode current into
-  * the outputs.
-  foreach run 1 2 3 4
-    alter vi1p acmag = 0
-    alter vi1n acmag = 0
-    alter ii1p acmag = 0
-    alter ii1n acmag = 0
-    alter is1 acmag = 0
-    alter vi2p acmag = 0
-    alter vi2n acmag = 0
-    alter ii2p acmag = 0
-    alter ii2n acmag = 0
-    alter is2 acmag = 0
-    if $run = 1
-      alter vi1p acmag = 0.5
-      alter vi1p acphase = 0
-      alter vi1n acmag = 0.5
-      alter vi1n acphase = 180
-      alter is2 acmag = 1
-    end
-    if $run = 2
-      alter ii1p acmag = 0.5
-      alter ii1p acphase = 0
-      alter ii1n acmag = 0.5
-      alter ii1n acphase = 180
-      alter ii2p acmag = 1
-      alter ii2p acphase = 0
-      alter ii2n acmag = 1
-      alter ii2n acphase = 0
-    end
-    if $run = 3
-      alter is1 acmag = 1
-      alter vi2p acmag = 0.5
-      alter vi2p acphase = 0
-      alter vi2n acmag = 0.5
-      alter vi2n acphase = 180
-    end
-    if $run = 4
-      alter ii1p acmag = 1
-      alter ii1p acphase = 0
-      alter ii1n acmag = 1
-      alter ii1n acphase = 0
-      alter ii2p acmag = 0.5
-      alter ii2p acphase = 0
-      alter ii2n acmag = 0.5
-      alter ii2n acphase = 180
-    end
-    ac dec 20 1 10g
-    foreach stage 1 2
-      let vx = v(x{$stage}p) - v(x{$stage}n)
-      let vo = v(o{$stage}p) - v(o{$stage}n)
-      let vg = v(g{$stage}p) - v(g{$stage}n)
-      let ia = i(va{$stage}p) - i(va{$stage}n)
-      let ii = i(vi{$stage}p) - i(vi{$stage}n)
-      let oc = (v(x{$stage}p) + v(x{$stage}n))/2
-      let vx{$stage}_re = real(vx)
-      let vx{$stage}_im = imag(vx)
-      let vo{$stage}_re = real(vo)
-      let vo{$stage}_im = imag(vo)
-      let vg{$stage}_re = real(vg)
-      let vg{$stage}_im = imag(vg)
-      let ia{$stage}_re = real(ia)
-      let ia{$stage}_im = imag(ia)
-      let ii{$stage}_re = real(ii)
-      let ii{$stage}_im = imag(ii)
-      let oc{$stage}_re = real(oc)
-      let oc{$stage}_im = imag(oc)
-    end
-    let sense1 = v(xcore.vcms)
-    let sense2 = v(xota2.vcms)
-    let sc1_re = real(sense1)
-    let sc1_im = imag(sense1)
-    let sc2_re = real(sense2)
-    let sc2_im = imag(sense2)
-    wrdata pm_{$mode}_{$range}_{$run}.txt vx1_re vx1_im vo1_re vo1_im vg1_re vg1_im ia1_re ia1_im ii1_re ii1_im oc1_re oc1_im sc1_re sc1_im vx2_re vx2_im vo2_re vo2_im vg2_re vg2_im ia2_re ia2_im ii2_re ii2_im oc2_re oc2_im sc2_re sc2_im
+  ac dec 20 1 10g
+  foreach stage 1 2
+    let vx = v(x{$stage}p) - v(x{$stage}n)
+    let vo = v(o{$stage}p) - v(o{$stage}n)
+    let vg = v(g{$stage}p) - v(g{$stage}n)
+    let ia = i(va{$stage}p) - i(va{$stage}n)
+    let ii = i(vi{$stage}p) - i(vi{$stage}n)
+    let oc = (v(x{$stage}p) + v(x{$stage}n))/2
+    let vx{$stage}_re = real(vx)
+    let vx{$stage}_im = imag(vx)
+    let vo{$stage}_re = real(vo)
+    let vo{$stage}_im = imag(vo)
+    let vg{$stage}_re = real(vg)
+    let vg{$stage}_im = imag(vg)
+    let ia{$stage}_re = real(ia)
+    let ia{$stage}_im = imag(ia)
+    let ii{$stage}_re = real(ii)
+    let ii{$stage}_im = imag(ii)
+    let oc{$stage}_re = real(oc)
+    let oc{$stage}_im = imag(oc)
   end
+  let sense1 = v(xcore.vcms)
+  let sense2 = v(xota2.vcms)
+  let sc1_re = real(sense1)
+  let sc1_im = imag(sense1)
+  let sc2_re = real(sense2)
+  let sc2_im = imag(sense2)
+  wrdata pm_{$run}.txt vx1_re vx1_im vo1_re vo1_im vg1_re vg1_im ia1_re ia1_im ii1_re ii1_im oc1_re oc1_im sc1_re sc1_im vx2_re vx2_im vo2_re vo2_im vg2_re vg2_im ia2_re ia2_im ii2_re ii2_im oc2_re oc2_im sc2_re sc2_im
 end
 rusage all
 .endc

@@ -1,7 +1,10 @@
-"""One batch ngspice run with its output screened, and the run facts that the benches log."""
+"""One batch ngspice run with its output screened, the deck that a command bench runs, and the run
+facts that the benches log."""
 
+import os
 import re
 import subprocess
+from pathlib import Path
 
 # A run that prints any of these has failed, whatever it printed after
 ERRORS = re.compile(r"^\s*(error|fatal)\b|^warning from checkvalid|failed!|no such vector|simulation\(s\) aborted|"
@@ -13,10 +16,44 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|^warning from checkvalid|failed!|no su
 FALLBACK = re.compile(r"failed[ \t]*\r?\n(?:[ \t]*\r?\n)*[ \t]*Note: Transient op started", re.I)
 FACTS = {"accepted_points": re.compile(r"(?m)^\s*Accepted timepoints\s*=\s*(\d+)"),
          "analysis_s": re.compile(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)")}
+INCLUDE = re.compile(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""")
+LEAF = re.compile(r"build/xschem/(\w+)\.spice")
 
 
 class NgspiceError(Exception):
     pass
+
+
+def compose(source, root, changes, title):
+    """A command bench's deck: signoff's header and cells, then the plain deck source without its
+    title and .end, its relative includes made absolute, a leaf netlist kept only where the cells
+    do not define that leaf, and .param lines for changes at the end."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise NgspiceError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    try:
+        cells = Path(netlist).read_text()
+        lines = Path(source).read_text().split("\n")[1:]
+    except OSError as error:
+        raise NgspiceError(f"cannot read the deck or the cells ({error})") from None
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", cells)}
+    body = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if line.strip().lower() == ".end":
+            continue
+        if not match:
+            body.append(line)
+            continue
+        leaf = LEAF.fullmatch(match[1])
+        if leaf and leaf[1].lower() in defined:
+            continue
+        path = Path(match[1]) if os.path.isabs(match[1]) else Path(root) / match[1]
+        if not path.is_file():
+            raise NgspiceError(f"{source}: {match[1]} is missing")
+        body.append(f'.include "{path}"')
+    overrides = [f".param {name}={value}" for name, value in changes.items()]
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *body, *overrides, ".end", ""])
 
 
 def run(deck, log, timeout=1800):

@@ -53,7 +53,8 @@ def read_spectrum(path, frequency):
     for line in text.splitlines():
         if not line.strip():
             continue
-        match = re.fullmatch(rf"\s*(\S+)\s*=\s*({NUMBER})\s*", line)
+        # OSDI devices name their parts in words (onoise_n.x1.nr1_body thermal noise)
+        match = re.fullmatch(rf"\s*(\S[^=]*?)\s*=\s*({NUMBER})\s*", line)
         if not match:
             raise NoiseError(f"{path}: not a 'name = value' line: {line.strip()[:60]}")
         values[match.group(1).lower()] = float(match.group(2))

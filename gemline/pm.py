@@ -1,10 +1,15 @@
-"""Loop gains and phase margins from the ac runs that benches/pm.sp writes.
+"""Loop gains and phase margins of both OTA loops in each configuration of benches/pm.sp.
 
-Run as `python3 -m gemline.pm` with SIGNOFF_DIR naming the run folder, after the deck.
+Run as `python3 -m gemline.pm` from the project root, as a signoff command bench. Each
+configuration runs in its own ngspice process: the operating point of one configuration,
+reached in the same process by switching a control in a transient, did not converge.
 """
 
 import math
 import os
+import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +19,12 @@ from . import ngspice
 
 MODES = ("normal", "settle")
 RANGES = ("hi", "lo")
+# deck parameters of each configuration
+CONFIGURATIONS = {("normal", "hi"): {"settle": 0, "rhi": 1}, ("normal", "lo"): {"settle": 0, "rhi": 0},
+                  ("settle", "hi"): {"settle": 1, "rhi": 1}, ("settle", "lo"): {"settle": 1, "rhi": 0}}
+# operating-point figures that the deck prints for its configuration
+OPERATING = ("op_in1_mv", "op_in2_mv", "op_cm1_mv", "op_cm2_mv", "drift_in1_mv", "drift_in2_mv")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # run of the deck that drives each injection, by stage
 RUNS = {1: {"dmv": 1, "dmi": 2, "cms": 3, "cmo": 4}, 2: {"dmv": 3, "dmi": 4, "cms": 1, "cmo": 2}}
 SIGNALS = ("vx", "vo", "vg", "ia", "ii", "oc", "sc")
@@ -211,25 +222,60 @@ def figures(folder):
     return [f"{name} = {value:.6g}" for name, value in lines.items()], unstable
 
 
+def operating_point(text):
+    """The operating-point figures of one configuration's log; LoopError if one is missing."""
+    values = {}
+    for name in OPERATING:
+        found = re.findall(rf"(?m)^\s*{name}\s*=\s*({NUMBER})\s*$", text)
+        if not found:
+            raise LoopError(f"the deck printed no '{name} = number'")
+        values[name] = float(found[-1])
+    return values
+
+
+def run_configuration(root, folder, mode, band):
+    """benches/pm.sp in one configuration, in its own folder and ngspice process; its ac records
+    go to folder as pm_MODE_RANGE_RUN.txt. Returns the printed lines of the configuration."""
+    work = folder / f"{mode}_{band}"
+    work.mkdir(parents=True, exist_ok=True)
+    for stale in work.glob("pm_*.txt"):
+        stale.unlink()
+    deck = work / "pm.sp"
+    deck.write_text(ngspice.compose(root / "benches" / "pm.sp", root, CONFIGURATIONS[mode, band],
+                                    f"GEMLINE-CHOPPER pm bench, {mode} mode, {band} range"))
+    text = ngspice.run(deck, work / "pm.log")
+    for number in range(1, 5):
+        record = work / f"pm_{number}.txt"
+        if not record.is_file():
+            raise LoopError(f"{record} was not written; see {work / 'pm.log'}")
+        record.replace(folder / f"pm_{mode}_{band}_{number}.txt")
+    lines = [f"{name.replace('_mv', '')}_{mode}_{band}_mv = {value:.6g}" for name, value in operating_point(text).items()]
+    lines += [f"{name}_{mode}_{band} = {value:g}" for name, value in ngspice.facts(text).items()]
+    return lines
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    folder = Path(folder)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            print(f"{name} is not set", file=sys.stderr)
+            return 2
+    root, folder = Path.cwd(), Path(os.environ["SIGNOFF_DIR"])
     try:
-        text = (folder / "run.log").read_text(errors="replace")
-        ngspice.check(text)
+        printed, failed = [], []
+        for mode, band in CONFIGURATIONS:
+            try:
+                printed += run_configuration(root, folder, mode, band)
+            except (LoopError, ngspice.NgspiceError, subprocess.TimeoutExpired) as error:
+                failed.append(f"{mode} {band}: {error}")
+        if failed:
+            print("\n".join(printed))
+            raise LoopError("; ".join(failed))
         lines, unstable = figures(folder)
-    except FileNotFoundError:
-        print(f"error: {folder / 'run.log'} is missing", file=sys.stderr)
-        return 1
-    except (LoopError, ngspice.NgspiceError) as error:
+    except (LoopError, ngspice.NgspiceError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines))
-    for name, value in ngspice.facts(text).items():
-        print(f"{name} = {value:g}")
+    print("\n".join(lines + printed))
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     for text in unstable:
         print(f"pm: no phase margin, {text}", file=sys.stderr)
     return 0

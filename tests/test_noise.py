@@ -15,7 +15,11 @@ def spectrum(frequency, gain, contributions):
     lines = [f"frequency = {frequency:.10e}", f"inoise_spectrum = {total / gain:.10e}", f"onoise_spectrum = {total:.10e}"]
     for name, value in contributions.items():
         lines.append(f"onoise_{name} = {value:.10e}")
-        if name.startswith("n."):
+        if name.endswith(".nr1"):
+            # OSDI parts are named in words
+            lines.append(f"onoise_{name}_body thermal noise = {value * 0.9:.10e}")
+            lines.append(f"onoise_{name}_end 1 parasitic shot noise = {0.0:.10e}")
+        elif name.startswith("n."):
             lines.append(f"onoise_{name}_flicker = {value * 0.6:.10e}")
             lines.append(f"onoise_{name}_idid = {value * 0.8:.10e}")
     return "\n".join(lines) + "\n"

@@ -170,3 +170,19 @@ def test_garbled_run_fails(tmp_path):
     path.write_text("\n".join(lines[:1] + [line.rsplit(" ", 1)[0] for line in lines[1:3]]) + "\n")
     with pytest.raises(pm.LoopError):
         pm.figures(tmp_path)
+
+
+# OPERATING POINT OF A CONFIGURATION
+def test_operating_point_reads_the_last_printed_values():
+    text = "".join(f"{name} = 1.0e+00\n" for name in pm.OPERATING) + "op_in1_mv = -6.5e-01\n"
+    values = pm.operating_point(text)
+    assert values["op_in1_mv"] == pytest.approx(-0.65)
+    assert values["drift_in2_mv"] == pytest.approx(1.0)
+
+
+def test_operating_point_missing_or_garbled_fails():
+    text = "".join(f"{name} = 1.0e+00\n" for name in pm.OPERATING if name != "op_cm2_mv")
+    with pytest.raises(pm.LoopError, match="op_cm2_mv"):
+        pm.operating_point(text)
+    with pytest.raises(pm.LoopError, match="op_cm2_mv"):
+        pm.operating_point(text + "op_cm2_mv = nan\n")
