@@ -73,6 +73,9 @@ cl2p o2p vss 2p
 cl2n o2n vss 2p
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * SETTLED OPERATING POINT
 * The plain op of this circuit needs gmin stepping and fails at some corners, and ngspice's
 * transient fallback leaves the pseudo-resistor nodes where 10 us left them. The channel is
