@@ -45,40 +45,48 @@ its range.
 
 ## Results
 
-Schematic simulations with estimated wire loads, by `signoff run signoff/channel.toml` (the
-run that made the figures: the whole configuration at the commit that added this table). Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res/cap wcs), fast (ff,
-1.32 V, 70 C, res/cap bcs). The core is not drawn yet, so no figure is from an extracted layout.
+Figures from `signoff sim signoff/channel.toml tone modes psr startup dcpath pr logic -j 8` at
+commit 576eb78, which runs every row's corners; the core is simulated extracted from its layout
+and every other block from its schematic. The noise figures come from the noise bench alone
+(`signoff sim signoff/channel.toml noise --corner C`) at commit cc42656. Corners: tt (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 0 C, res/cap wcs), fast (ff, 1.32 V, 70 C, res/cap bcs).
 
 | row of the specification | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| high-range gain at 1 kHz (dB) | 59 to 61 | 60.18 | 60.03 | 60.06 | met |
-| low-range gain at 1 kHz (dB) | 39 to 41 | 40.40 | 40.14 | 40.19 | met |
-| gain shift with 50 mV electrode DC (dB) | at most 0.5 | 0.76 | 0.38 | 3.01 | pending |
-| input-referred noise at 1 kHz (nV/rtHz), .noise estimate, schematic core | at most 25 | 24.7 | 22.1 | 30.5 | pending |
-| supply tone referred to the input (uVpk), 10 mismatch samples at tt | at most 10 | 0.35 (worst sample) | | | met |
-| phase margin, OTA1 (deg), worse of normal and settle | at least 55 | 98.1 | 97.4 | 95.5 | met |
-| phase margin, OTA2 high range (deg) | at least 55 | 81.0 | 80.3 | 73.3 | met |
-| phase margin, OTA2 low range (deg) | at least 55 | 81.2 | 81.2 | 73.4 | met |
-| phase margin, OTA1 common-mode loop (deg) | at least 55 | 59.8 | none | 60.9 | pending |
-| phase margin, OTA2 common-mode loop (deg) | at least 55 | 74.7 | 63.6 | 72.9 | met |
-| power in either range (uW) | at most 300 | 231 | | | met |
-| function: worst gain error after power-up and a range change (dB) | at most 1 | 0.35 | 0.20 | 0.29 | met |
-| bias start-up, latest time to 10% (us) | at most 20 | 1.1 | 1.6 | 0.6 | met |
-| low-range THD at 2 mVpk (dB), stretch | at most -50 | -54.6 | | | met |
+| high-range gain at 1 kHz (dB) | 59 to 61 | 60.62 | 60.44 | 60.18 | met |
+| low-range gain at 1 kHz (dB) | 39 to 41 | 40.63 | 40.64 | 40.36 | met |
+| gain shift with 50 mV electrode DC (dB) | at most 0.5 | 2.71 | 1.17 | 3.63 | pending |
+| input-referred noise at 1 kHz (nV/rtHz), .noise estimate, extracted core | at most 25 | 22.8 | no figure | 24.7 | pending |
+| supply tone referred to the input (uVpk), 10 mismatch samples at tt | at most 10 | 0.14 (worst sample) | | | met |
+| phase margins of both OTAs and their common-mode loops | at least 55 deg | no figure | no figure | no figure | pending |
+| power in either range (uW) | at most 300 | 232 | | | met |
+| function: worst gain error after power-up and a range change (dB) | at most 1 | 0.80 | 0.63 | no figure | pending at fast |
+| bias start-up, latest time to 10% (us) | at most 20 | 1.1 | 1.6 | 0.7 | met |
+| low-range THD at 2 mVpk (dB), stretch | at most -50 | -45.0 | | | not met |
 | model against transistors (dB) | at most 0.3 | | | | pending: no model yet |
 | logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | met |
 | logic flow violations and slack | 0, at least 0 ns | | | | pending: no flow yet |
 
-At slow the OTA1 common-mode loop shows positive feedback at 1 Hz in normal mode, so no margin
-is printed there (the pending list gives the cause). The noise figure leaves out the sampled
-kT/C term of the switched input, which held-phase .noise cannot show; the noise bench prints it
-as sampled_nv (10.4 nV/rtHz at tt) and the sum as with_sampling_nv (26.8 nV/rtHz at tt).
-One 1.2 ms whole-channel transient took 119 to 128 s of CPU (tone bench, cpu_s over its three
-cases at each corner). The 2.4 ms modes transient took 238 s, over the 3 core-minute budget,
-and stands in the pending list.
+The project's own rows on the DC paths and the start-up, from the same run:
 
-Rows that miss at any corner stand in `signoff/pending`, with their reasons, and CI prints that
-list. The design failure notes and the design review table are in `doc/`.
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| OTA1 input against its output common mode, settled 60 ms (mV) | +/-20 | -0.51 | -1.09 | 0.17 | met |
+| OTA2 input against its output common mode, settled 60 ms (mV) | +/-20 | -0.24 | -0.12 | -0.80 | met |
+| fb1 pseudo-resistor, current at +0.35 V over -0.35 V | 0.33 to 3 | 0.59 | 0.87 | 0.48 | met |
+| fHP1 (kHz), printed by the pr bench | | 4.4 | 2.7 | 11.5 | |
+| fHP2 high and low range (Hz), printed by the pr bench | | 6.6, 0.66 | 3.6, 0.29 | 16.3, 1.3 | |
+| pins' drift in the 50 mV case (uV) | +/-10 | -201 | -205 | -168 | pending |
+| 50 mV case, spread of two baselines (dB) | at most 0.1 | 0.003 | 0.137 | 0.279 | pending |
+| supply at which rdy rises on a 1 ms ramp (V) | at least 1.0 | 0.60 | 0.63 | 0.66 | pending |
+| OTA1, OTA2 output common mode after the 1 ms ramp (mV) | +/-60 | 45, -27 | 190, 104 | 14, -33 | pending at slow |
+
+One 1.2 ms whole-channel transient took 306 to 441 s of analysis on the extracted core (tone
+bench), and the 2.4 ms modes transient about 605 s, both over the 3 core-minute budget. The
+noise figure leaves out the sampled kT/C term of the switched input, which held-phase .noise
+cannot show; the noise bench prints it beside the row's figure. Every row that misses stands in
+`signoff/pending` with its reason, and CI prints that list. The design failure notes, the
+design review table and the crossings results are in `doc/`.
 
 ## Sign-off
 
