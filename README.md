@@ -45,11 +45,11 @@ its range.
 
 ## Results
 
-Figures from `signoff sim signoff/channel.toml tone modes psr startup dcpath pr logic -j 8` at
-commit 576eb78, which runs every row's corners; the core is simulated extracted from its layout
-and every other block from its schematic. The noise figures come from the noise bench alone
-(`signoff sim signoff/channel.toml noise --corner C`) at commit cc42656. Corners: tt (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, 0 C, res/cap wcs), fast (ff, 1.32 V, 70 C, res/cap bcs).
+Figures from `.ci/run` in a fresh clone at commit 5eefa97, that is `signoff run` on
+signoff/channel.toml and signoff/core.toml; the core is simulated extracted from its layout and
+every other block from its schematic. Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
+res/cap wcs), fast (ff, 1.32 V, 70 C, res/cap bcs). doc/datasheet.rst gives more figures and
+their sources.
 
 | row of the specification | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
