@@ -274,8 +274,12 @@ channel's plain op converged by gmin stepping at tt and slow (about 70 s) but no
 an optran settle on the bias cell stopped with 'timestep too small' at power-up. A power-up
 transient followed by .nodeset lines from its final state gave an op in 7 Newton iterations
 for the first configuration, but moving to the next configuration in the same ngspice process
-failed and fell back to the transient op, which the runner rejects. Each configuration is
-being moved into its own ngspice process.
+failed and fell back to the transient op, which the runner rejects. Each configuration now
+runs in its own ngspice process, and the op from the nodesets still falls back in normal mode,
+where the OTA inputs hang on the pseudo-resistors alone (low range at tt and fast, both ranges
+at slow); settle mode converges everywhere. ngspice sets no nodesets on the internal nodes of
+the kit's compiled models (rppd's and the MOS models'), which is one suspect. pm gives no
+figure, and the noise bench none at slow.
 
 Settle sequence after a long power-down
 ---------------------------------------
