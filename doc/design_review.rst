@@ -192,7 +192,7 @@ bench deck run with the corner's kit models while designing; the sign-off run in
      - moderate
      - ``make`` runs every bench at tt in one parallel signoff run and fails only on a bench
        that measured nothing.
-     - ``make`` on a clean clone.
+     - ``make`` on a clean clone; not run since the change (CI runs ``make test``).
    * - D-R1
      - With the thick-oxide pair's capacitance beta1 falls to about 1/170; with A0 of 63 to
        68 dB the loop-gain loss spreads 0.4 dB over the corners, and the capacitor ratio must
