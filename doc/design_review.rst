@@ -148,20 +148,23 @@ bench deck run with the corner's kit models while designing; the sign-off run in
      - serious
      - Every operating point is settled; gemline.ngspice fails a run whose log shows the
        fallback.
-     - pm and noise benches; tests/test_ngspice.py.
+     - pm and noise benches; tests/test_ngspice.py. CI run at 5eefa97: the check rejects the
+       fallback in every pm configuration that hits it and in the noise bench at slow, so
+       those rows have no figure (signoff/pending) instead of a false one.
    * - D5
      - Benches biased fb1's pseudo-resistors unlike the chip (replica body at its source in
        bias, at vdd in the benches) and used an ideal 5 uA for ib1.
      - serious
      - The replicas are 100 copies of the pseudo-resistor devices with the same bodies; every
        bench runs on the bias cell.
-     - pr and dcpath benches run on the bias cell; fHP1 printed by pr.
+     - pr and dcpath benches run on the bias cell; fHP1 printed by pr: 4.4, 2.7 and 11.5 kHz
+       at tt, slow and fast (CI run at 5eefa97).
    * - D6
      - The settle T-network loads vcm1, a 290 kOhm divider tap, so the common-mode loop moved
        its own reference in settle.
      - serious
      - 1 pF of MIM on vcm1 and on vcm2; vcm2 is fed from vcm1 through 100 kOhm.
-     - pm bench in settle mode on the bias cell.
+     - pm bench in settle mode on the bias cell: no figure yet (signoff/pending).
    * - D7
      - rdy rose near 0.6 V of supply on a 1 ms ramp; the startup bench ran the OTAs open loop.
      - moderate
@@ -229,17 +232,18 @@ bench deck run with the corner's kit models while designing; the sign-off run in
      - The 2u/2u start-up pull-downs drew up to 6.5 uA at fast in normal operation.
      - moderate
      - 1u/4u.
-     - pm bench (common-mode loops with the pull-downs in place).
+     - pm bench (common-mode loops with the pull-downs in place): no figure yet.
    * - D-R7
      - The T-network shunts pull vcm1 during settle1 by 1.5 times the CMFB error.
      - minor
      - Decoupling (D6); the DC shift stays.
-     - pm bench, settle mode.
+     - pm bench, settle mode: no figure yet.
    * - D-R8
      - The noise plan compared OTA1's open-loop density with the budget without the noise gain.
      - minor
      - The noise bench takes the closed-loop stage.
-     - noise bench.
+     - noise bench: 22.8 nV/rtHz at tt and 24.7 at fast, no figure at slow (CI run at 5eefa97);
+       OTA1's term is 11.9 nV/rtHz at tt, led by its L = 2 um loads.
    * - D-R9
      - The PMOS replica's sink has little headroom at slow (vpr1 near 37 mV with 0.15 um devices).
      - minor
