@@ -133,7 +133,9 @@ bench deck run with the corner's kit models while designing; the sign-off run in
      - serious
      - Thick-oxide (sg13_hv) input pairs, which have no gate current in the kit's model, with
        their bodies on the tail. OTA1's open-loop input noise at 50 kHz is 4.9 to 5.3 nV/rtHz.
-     - noise bench at every corner (its contributor list and the pairs' gate currents).
+     - noise bench at every corner (its contributor list and the pairs' gate currents): CI
+       run at 5eefa97, gate currents 0 pA on both pairs at tt; 22.8 nV/rtHz at tt and 24.7 at
+       fast, no figure at slow.
    * - D3
      - fb2's pseudo-resistors (Vgs = 0, bodies at vdd) give OTA2's input no DC path; settled
        over 200 ms, OTA2's input sat 0.35 V above its output.
