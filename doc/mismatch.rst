@@ -4,8 +4,8 @@ Mismatch
 ``make mismatch`` runs the tone bench at tt over 10 fixed-seed mismatch samples (configuration
 benches/mismatch.toml, outside CI), since the input pair's offset adds to the electrode DC. The
 core is extracted from its layout and the other blocks are simulated from their schematics.
-The table holds the samples that had finished when this note was written, at commit 753fce5;
-each figure was read from the sample's waveforms with gemline.benches, as the bench prints it.
+The run was at commit 753fce5; each figure was read from the sample's waveforms with
+gemline.benches, as the bench prints it.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,18 @@ each figure was read from the sample's waveforms with gemline.benches, as the be
      - 58.00
      - 2.59
      - 1199
+   * - 9
+     - 60.66
+     - 57.37
+     - 3.29
+     - 1191
+   * - 10
+     - 60.63
+     - 57.82
+     - 2.81
+     - 1180
 
 Every sample misses the specification's 0.5 dB, as the nominal tt run does (2.71 dB): the
 shift spreads from 2.18 to 3.59 dB with the pair's offset, while the gain without DC stays
-within 0.05 dB. Samples 9 and 10 had not finished; the cause and the next attempt are in
+within 0.07 dB. The cause and the next attempt are in
 Design failures (electrode DC tolerance, attempt 3).
