@@ -169,30 +169,29 @@ def test_startup_end_levels_in_millivolts_with_their_signs(tmp_path):
         assert float(figures[f"in2p_{run}_mv"]) == pytest.approx(-1.0, abs=1e-6)
 
 
-def test_startup_without_rdy_fails(tmp_path):
-    write_startup(tmp_path)
-    run = startup_run(3.0, 1001e-6, stop=1.1e-3, ramp=1e-3)
+def _no_rdy(run):
     run["vrdy"] = np.zeros(run["time"].size)
-    write(tmp_path / "startup_ramp1m.txt", run)
-    with pytest.raises(WaveformError, match="vrdy never reaches"):
-        benches.startup(tmp_path)
 
 
-def test_startup_without_a_level_column_fails(tmp_path):
-    write_startup(tmp_path)
-    run = startup_run(4.0, 2e-6)
+def _no_level_column(run):
     del run["in2n"]
-    write(tmp_path / "startup_pd.txt", run)
-    with pytest.raises(WaveformError, match="in2n"):
-        benches.startup(tmp_path)
 
 
-def test_startup_without_current_fails(tmp_path):
-    write_startup(tmp_path)
-    run = startup_run(4.0, 2e-6)
+def _no_current(run):
     run["i1"] = np.zeros(run["time"].size)
-    write(tmp_path / "startup_pd.txt", run)
-    with pytest.raises(WaveformError, match="no bias current"):
+
+
+@pytest.mark.parametrize("case, garble, says", [
+    ("ramp1m", _no_rdy, "vrdy never reaches"),
+    ("pd", _no_level_column, "in2n"),
+    ("pd", _no_current, "no bias current"),
+])
+def test_startup_garbled_record_fails(tmp_path, case, garble, says):
+    write_startup(tmp_path)
+    run = startup_run(3.0, 1001e-6, stop=1.1e-3, ramp=1e-3) if case == "ramp1m" else startup_run(4.0, 2e-6)
+    garble(run)
+    write(tmp_path / f"startup_{case}.txt", run)
+    with pytest.raises(WaveformError, match=says):
         benches.startup(tmp_path)
 
 
