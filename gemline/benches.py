@@ -60,9 +60,9 @@ def tone(folder):
         gains[run] = gain_db(source, output, SIGNAL_HZ)
         if run == "dc":
             # the same record with a plain baseline (dc and slope), against the exponential one
-            plain = fit_tones(wave, "vout", SIGNAL_HZ, *WINDOW, exponential=False)
-            lines.append(figure_line("gain_dc_plain_db", gain_db(source, plain, SIGNAL_HZ)))
-            lines.append(figure_line("dc_fit_spread_db", abs(gain_db(source, plain, SIGNAL_HZ) - gains[run])))
+            plain = gain_db(source, fit_tones(wave, "vout", SIGNAL_HZ, *WINDOW, exponential=False), SIGNAL_HZ)
+            lines.append(figure_line("gain_dc_plain_db", plain))
+            lines.append(figure_line("dc_fit_spread_db", abs(plain - gains[run])))
         pins = fit_tones(wave, "vpin", SIGNAL_HZ, *WINDOW)
         lines.append(figure_line(f"pins_drift_{run}_uv", 1e6 * dc_drift(pins)))
         lines.append(figure_line(f"out_peak_{run}_swing", peak(wave, "vout", *WINDOW) / SWING_V))
