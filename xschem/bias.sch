@@ -369,7 +369,7 @@ C {lab_pin.sym} 700 3270 0 0 {name=l211 lab=c}
 C {lab_pin.sym} 660 3300 0 0 {name=l212 lab=t8}
 C {lab_pin.sym} 700 3330 0 0 {name=l213 lab=cs}
 C {lab_pin.sym} 700 3300 0 0 {name=l214 lab=vss}
-T {supply check at 2/3 vdd} 740 3280 0 0 0.2 0.2 {}
+T {open below 2/3 vdd: c stays high at a low supply} 740 3280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 3300 0 0 {name=MB l=8u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 3270 0 0 {name=l215 lab=cb}
 C {lab_pin.sym} 1000 3300 0 0 {name=l216 lab=nb}
@@ -429,17 +429,29 @@ C {lab_pin.sym} 700 3750 0 0 {name=l247 lab=rdy}
 C {lab_pin.sym} 660 3780 0 0 {name=l248 lab=c}
 C {lab_pin.sym} 700 3810 0 0 {name=l249 lab=vss}
 C {lab_pin.sym} 700 3780 0 0 {name=l250 lab=vss}
-T {inv_1 size} 740 3760 0 0 0.2 0.2 {}
+T {rdy = NOR(c, kn), nor2_1 sizes} 740 3760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 3780 0 0 {name=MRDYP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 3810 0 0 {name=l251 lab=rdy}
+C {lab_pin.sym} 1040 3810 0 0 {name=l251 lab=rm}
 C {lab_pin.sym} 1000 3780 0 0 {name=l252 lab=c}
 C {lab_pin.sym} 1040 3750 0 0 {name=l253 lab=vdd}
 C {lab_pin.sym} 1040 3780 0 0 {name=l254 lab=vdd}
-T {inv_1 size} 1080 3760 0 0 0.2 0.2 {}
+T {series pair with MRDYQ} 1080 3760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3940 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 3910 0 0 {name=l255 lab=rdy}
 C {lab_pin.sym} 0 3970 0 0 {name=l256 lab=vss}
 T {route to logic} 40 3920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 3940 0 0 {name=MRDYK l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 3910 0 0 {name=l801 lab=rdy}
+C {lab_pin.sym} 320 3940 0 0 {name=l802 lab=kn}
+C {lab_pin.sym} 360 3970 0 0 {name=l803 lab=vss}
+C {lab_pin.sym} 360 3940 0 0 {name=l804 lab=vss}
+T {rdy low while the supply check says low; a gate input, so kn's edge reaches no current leg} 400 3920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 3940 0 0 {name=MRDYQ l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 3910 0 0 {name=l805 lab=rm}
+C {lab_pin.sym} 660 3940 0 0 {name=l806 lab=kn}
+C {lab_pin.sym} 700 3970 0 0 {name=l807 lab=rdy}
+C {lab_pin.sym} 700 3940 0 0 {name=l808 lab=vdd}
+T {series pair with MRDYP} 740 3920 0 0 0.2 0.2 {}
 T {vcm2 filtered from vcm1; holds while settle1 loads vcm1} 1400 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 2100 0 0 {name=RVC2 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 2070 0 0 {name=l401 lab=vcm1}
@@ -492,3 +504,196 @@ T {NMOS PR replica: 100 copies of fb1's device; its 8 nA into vcm1 offsets the P
 C {sg13g2_pr/cap_cmim.sym} 1700 3120 0 0 {name=CPRN model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 3090 0 0 {name=l444 lab=vprn}
 C {lab_pin.sym} 1700 3150 0 0 {name=l445 lab=vss}
+T {SUPPLY CHECK} -60 4040 0 0 0.2 0.2 {}
+T {rdy waits for vdd near 1.04 V: Vbe plus a PTAT drop, so the trip moves only -0.5 mV/K and not with process; the thick-oxide pairs need 0.99 V at slow} -60 4060 0 0 0.2 0.2 {}
+T {kn acts only on the output gate (rdy = NOR(c, kn)), never on a current leg: gating leg A with it stopped ngspice at the trip with timestep too small} -60 4080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4160 0 0 {name=MSK l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4130 0 0 {name=l601 lab=vdd}
+C {lab_pin.sym} -20 4160 0 0 {name=l602 lab=pd}
+C {lab_pin.sym} 20 4190 0 0 {name=l603 lab=vk}
+C {lab_pin.sym} 20 4160 0 0 {name=l604 lab=vdd}
+T {switch, 1 mV at 1 uA} 40 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 340 4160 0 0 {name=QA model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
+C {lab_pin.sym} 360 4130 0 0 {name=l605 lab=ea}
+C {lab_pin.sym} 320 4160 0 0 {name=l606 lab=vss}
+C {lab_pin.sym} 360 4190 0 0 {name=l607 lab=vss}
+T {Vbe, unit 1u x 2u} 380 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 680 4160 0 0 {name=QB model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=8}
+C {lab_pin.sym} 700 4130 0 0 {name=l608 lab=eb}
+C {lab_pin.sym} 660 4160 0 0 {name=l609 lab=vss}
+C {lab_pin.sym} 700 4190 0 0 {name=l610 lab=vss}
+T {8 units: dVbe = VT ln 8} 720 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 4160 0 0 {name=RKA1 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 4130 0 0 {name=l611 lab=vk}
+C {lab_pin.sym} 1020 4190 0 0 {name=l612 lab=ka1}
+T {unit 100k} 1060 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 4320 0 0 {name=RKA2 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4290 0 0 {name=l613 lab=ka1}
+C {lab_pin.sym} 0 4350 0 0 {name=l614 lab=ka2}
+T {unit 100k} 40 4300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 4320 0 0 {name=RKA3 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 4290 0 0 {name=l615 lab=ka2}
+C {lab_pin.sym} 340 4350 0 0 {name=l616 lab=ka3}
+T {unit 100k} 380 4300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 4320 0 0 {name=RKA4 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 4290 0 0 {name=l617 lab=ka3}
+C {lab_pin.sym} 680 4350 0 0 {name=l618 lab=ka4}
+T {unit 100k} 720 4300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 4320 0 0 {name=RKA5 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 4290 0 0 {name=l619 lab=ka4}
+C {lab_pin.sym} 1020 4350 0 0 {name=l620 lab=ka5}
+T {unit 100k} 1060 4300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 4480 0 0 {name=RKA6 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4450 0 0 {name=l621 lab=ka5}
+C {lab_pin.sym} 0 4510 0 0 {name=l622 lab=ka6}
+T {unit 100k} 40 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 4480 0 0 {name=RKA7 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 4450 0 0 {name=l623 lab=ka6}
+C {lab_pin.sym} 340 4510 0 0 {name=l624 lab=ka7}
+T {unit 100k} 380 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 4480 0 0 {name=RKA8 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 4450 0 0 {name=l625 lab=ka7}
+C {lab_pin.sym} 680 4510 0 0 {name=l626 lab=ka8}
+T {unit 100k} 720 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 4480 0 0 {name=RKA9 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 4450 0 0 {name=l627 lab=ka8}
+C {lab_pin.sym} 1020 4510 0 0 {name=l628 lab=ka9}
+T {unit 100k} 1060 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 4640 0 0 {name=RKA10 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4610 0 0 {name=l629 lab=ka9}
+C {lab_pin.sym} 0 4670 0 0 {name=l630 lab=ka10}
+T {unit 100k} 40 4620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 4640 0 0 {name=RKA11 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 4610 0 0 {name=l631 lab=ka10}
+C {lab_pin.sym} 340 4670 0 0 {name=l632 lab=ka11}
+T {unit 100k} 380 4620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 4640 0 0 {name=RKA12 w=0.5e-6 l=58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 4610 0 0 {name=l633 lab=ka11}
+C {lab_pin.sym} 680 4670 0 0 {name=l634 lab=ea}
+T {0.3 unit: centres the trip; startup bench on the schematic, 1 ms ramp: 1.054 V slow, 1.040 V tt, 1.016 V fast} 720 4620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 4640 0 0 {name=RKH w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 4610 0 0 {name=l635 lab=vk}
+C {lab_pin.sym} 1020 4670 0 0 {name=l636 lab=bh}
+T {hysteresis, 5 mV} 1060 4620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4800 0 0 {name=MKH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4770 0 0 {name=l637 lab=vk}
+C {lab_pin.sym} -20 4800 0 0 {name=l638 lab=kn}
+C {lab_pin.sym} 20 4830 0 0 {name=l639 lab=bh}
+C {lab_pin.sym} 20 4800 0 0 {name=l640 lab=vdd}
+T {shorts RKH once vdd is up} 40 4780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 4800 0 0 {name=RKB1 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 4770 0 0 {name=l641 lab=bh}
+C {lab_pin.sym} 340 4830 0 0 {name=l642 lab=kb1}
+T {unit 100k, as RKA} 380 4780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 4800 0 0 {name=RKB2 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 4770 0 0 {name=l643 lab=kb1}
+C {lab_pin.sym} 680 4830 0 0 {name=l644 lab=kb2}
+T {unit 100k, as RKA} 720 4780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 4800 0 0 {name=RKB3 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 4770 0 0 {name=l645 lab=kb2}
+C {lab_pin.sym} 1020 4830 0 0 {name=l646 lab=kb3}
+T {unit 100k, as RKA} 1060 4780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 4960 0 0 {name=RKB4 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4930 0 0 {name=l647 lab=kb3}
+C {lab_pin.sym} 0 4990 0 0 {name=l648 lab=kb4}
+T {unit 100k, as RKA} 40 4940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 4960 0 0 {name=RKB5 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 4930 0 0 {name=l649 lab=kb4}
+C {lab_pin.sym} 340 4990 0 0 {name=l650 lab=kb5}
+T {unit 100k, as RKA} 380 4940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 4960 0 0 {name=RKB6 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 4930 0 0 {name=l651 lab=kb5}
+C {lab_pin.sym} 680 4990 0 0 {name=l652 lab=kb6}
+T {unit 100k, as RKA} 720 4940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 4960 0 0 {name=RKB7 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 4930 0 0 {name=l653 lab=kb6}
+C {lab_pin.sym} 1020 4990 0 0 {name=l654 lab=kb7}
+T {unit 100k, as RKA} 1060 4940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 5120 0 0 {name=RKB8 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 5090 0 0 {name=l655 lab=kb7}
+C {lab_pin.sym} 0 5150 0 0 {name=l656 lab=kb8}
+T {unit 100k, as RKA} 40 5100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 5120 0 0 {name=RKB9 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 5090 0 0 {name=l657 lab=kb8}
+C {lab_pin.sym} 340 5150 0 0 {name=l658 lab=kb9}
+T {unit 100k, as RKA} 380 5100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 5120 0 0 {name=RKB10 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 5090 0 0 {name=l659 lab=kb9}
+C {lab_pin.sym} 680 5150 0 0 {name=l660 lab=kb10}
+T {unit 100k, as RKA} 720 5100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1020 5120 0 0 {name=RKB11 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 5090 0 0 {name=l661 lab=kb10}
+C {lab_pin.sym} 1020 5150 0 0 {name=l662 lab=kb11}
+T {unit 100k, as RKA} 1060 5100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 5280 0 0 {name=RKB12 w=0.5e-6 l=58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 5250 0 0 {name=l663 lab=kb11}
+C {lab_pin.sym} 0 5310 0 0 {name=l664 lab=ebp}
+T {as RKA12} 40 5260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 5280 0 0 {name=RKC1 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 5250 0 0 {name=l665 lab=ebp}
+C {lab_pin.sym} 340 5310 0 0 {name=l666 lab=kc}
+T {dVbe across 2 units: 0.27 uA} 380 5260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 5280 0 0 {name=RKC2 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 5250 0 0 {name=l667 lab=kc}
+C {lab_pin.sym} 680 5310 0 0 {name=l668 lab=eb}
+T {trip = Vbe + 5.8 dVbe} 720 5260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1020 5280 0 0 {name=CKA model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 5250 0 0 {name=l669 lab=ea}
+C {lab_pin.sym} 1020 5310 0 0 {name=l670 lab=vss}
+T {filters ea, keeps steps off the pnp} 1060 5260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 5440 0 0 {name=CKB model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 5410 0 0 {name=l671 lab=ebp}
+C {lab_pin.sym} 0 5470 0 0 {name=l672 lab=vss}
+T {as CKA} 40 5420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 340 5440 0 0 {name=CKC model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 5410 0 0 {name=l673 lab=eb}
+C {lab_pin.sym} 340 5470 0 0 {name=l674 lab=vss}
+T {as CKA} 380 5420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 5440 0 0 {name=MKT l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 5410 0 0 {name=l675 lab=kt}
+C {lab_pin.sym} 660 5440 0 0 {name=l676 lab=nb}
+C {lab_pin.sym} 700 5470 0 0 {name=l677 lab=vss}
+C {lab_pin.sym} 700 5440 0 0 {name=l678 lab=vss}
+T {tail 0.25 uA, 1/4 of M1} 720 5420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 5440 0 0 {name=MKA l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 5410 0 0 {name=l679 lab=kd}
+C {lab_pin.sym} 1000 5440 0 0 {name=l680 lab=ebp}
+C {lab_pin.sym} 1040 5470 0 0 {name=l681 lab=kt}
+C {lab_pin.sym} 1040 5440 0 0 {name=l682 lab=vss}
+T {pair 64 um2: 1 mV is 6 mV of trip} 1060 5420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5600 0 0 {name=MKB l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5570 0 0 {name=l683 lab=ko}
+C {lab_pin.sym} -20 5600 0 0 {name=l684 lab=ea}
+C {lab_pin.sym} 20 5630 0 0 {name=l685 lab=kt}
+C {lab_pin.sym} 20 5600 0 0 {name=l686 lab=vss}
+T {ko high only with the mirror alive} 40 5580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 5600 0 0 {name=MKP l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 5570 0 0 {name=l687 lab=vdd}
+C {lab_pin.sym} 320 5600 0 0 {name=l688 lab=kd}
+C {lab_pin.sym} 360 5630 0 0 {name=l689 lab=kd}
+C {lab_pin.sym} 360 5600 0 0 {name=l690 lab=vdd}
+T {mirror, long for low offset} 380 5580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 5600 0 0 {name=MKQ l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 5570 0 0 {name=l691 lab=vdd}
+C {lab_pin.sym} 660 5600 0 0 {name=l692 lab=kd}
+C {lab_pin.sym} 700 5630 0 0 {name=l693 lab=ko}
+C {lab_pin.sym} 700 5600 0 0 {name=l694 lab=vdd}
+T {mirror} 720 5580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 5600 0 0 {name=MKS l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 5570 0 0 {name=l695 lab=vdd}
+C {lab_pin.sym} 1000 5600 0 0 {name=l696 lab=ko}
+C {lab_pin.sym} 1040 5630 0 0 {name=l697 lab=kn}
+C {lab_pin.sym} 1040 5600 0 0 {name=l698 lab=vdd}
+T {kn low = supply ok} 1060 5580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5760 0 0 {name=MKL l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5730 0 0 {name=l699 lab=kn}
+C {lab_pin.sym} -20 5760 0 0 {name=l700 lab=nb}
+C {lab_pin.sym} 20 5790 0 0 {name=l701 lab=vss}
+C {lab_pin.sym} 20 5760 0 0 {name=l702 lab=vss}
+T {load 0.25 uA} 40 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 5760 0 0 {name=MKU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 5730 0 0 {name=l703 lab=vdd}
+C {lab_pin.sym} 320 5760 0 0 {name=l704 lab=pdb}
+C {lab_pin.sym} 360 5790 0 0 {name=l705 lab=kn}
+C {lab_pin.sym} 360 5760 0 0 {name=l706 lab=vdd}
+T {not ok in pd} 380 5740 0 0 0.2 0.2 {}
