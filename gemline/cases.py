@@ -60,8 +60,9 @@ def _inlined(path, root, parents=()):
     return "\n".join(out)
 
 
-def run_case(bench, case, changes, root, folder):
-    """One ngspice run of benches/BENCH.sp with the case's parameters; its waveform goes to BENCH_CASE.txt."""
+def run_case(bench, case, changes, root, folder, timeout=1800):
+    """One ngspice run of benches/BENCH.sp with the case's parameters, stopped after timeout seconds;
+    its waveform goes to BENCH_CASE.txt."""
     work = folder / case
     work.mkdir(parents=True, exist_ok=True)
     body = deck_body(root / "benches" / f"{bench}.sp", root)
@@ -83,7 +84,7 @@ def run_case(bench, case, changes, root, folder):
         "* CASE",
         overrides,
         ".end", ""]))
-    text = ngspice.run(deck, work / f"{bench}.log")
+    text = ngspice.run(deck, work / f"{bench}.log", timeout)
     waveform = work / f"{bench}.txt"
     if not waveform.is_file():
         raise CaseError(f"{waveform} was not written; see {work / f'{bench}.log'}")
