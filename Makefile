@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists synth logic logic-bench figures layout test clean crossings mismatch
+.PHONY: all netlists synth logic logic-bench figures layout test clean crossings mismatch recovery
 
 all: netlists synth logic layout figures
 
@@ -90,6 +90,17 @@ mismatch: netlists synth logic layout
 	@mkdir -p $(BUILD)/mismatch
 	signoff sim benches/mismatch.toml tone --samples 10 -j $(JOBS) --out $(BUILD)/mismatch/sim \
 	  2>&1 | tee $(BUILD)/mismatch/tone.log
+
+# RECOVERY (outside CI): the high-range gain after a long power-down with 50 mV of electrode DC, at tt
+# on the schematic core; the bench prints each period's figures, and they are read again into figures.txt
+RECOVERY := $(BUILD)/recovery
+
+recovery: netlists synth logic
+	@mkdir -p $(RECOVERY)
+	@signoff sim benches/recovery.toml recovery --corner tt --out $(RECOVERY)/sim > $(RECOVERY)/recovery.log 2>&1; \
+	  status=$$?; cat $(RECOVERY)/recovery.log; exit $$status
+	$(PYTHON) -m gemline.recovery $(RECOVERY)/sim/spec/recovery/tt > $(RECOVERY)/figures.txt
+	@cat $(RECOVERY)/figures.txt
 
 logic-bench: $(LOGIC)/chop_ctrl_gates.v
 	sh tb/chop_ctrl_bench.sh rtl
