@@ -9,9 +9,9 @@ GEMLINE-CHOPPER pm bench: loop gain of each OTA loop in its own network and load
 .include benches/electrode.spice
 
 * CONFIGURATION
-* normal (settle = 0) or settle mode (settle = 1), high (rhi = 1) or low range (rhi = 0);
-* gemline.pm runs each configuration in its own ngspice process with these overridden
-.param settle=0 rhi=1 tramp=50u
+* each stage in normal (settle1, settle2 = 0) or settle mode (= 1), high (rhi = 1) or low range
+* (rhi = 0); gemline.pm runs each configuration in its own ngspice process with these overridden
+.param settle1=0 settle2=0 rhi=1 tramp=50u
 
 * SUPPLY, BIAS CELL AND HELD CONTROLS
 * The supply ramps from zero and the settle switches close for 150 and 250 us after it, as
@@ -26,14 +26,14 @@ vph1 ph1 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vph1b ph1b 0 0
 vph2 ph2 0 0
 vph2b ph2b 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-vsettle1 settle1 0 dc {settle*vdd} pwl(0 0 {tramp} {vdd} {tramp+150u} {vdd} {tramp+151u} {settle*vdd})
-vsettle2 settle2 0 dc {settle*vdd} pwl(0 0 {tramp} {vdd} {tramp+250u} {vdd} {tramp+251u} {settle*vdd})
+vsettle1 settle1 0 dc {settle1*vdd} pwl(0 0 {tramp} {vdd} {tramp+150u} {vdd} {tramp+151u} {settle1*vdd})
+vsettle2 settle2 0 dc {settle2*vdd} pwl(0 0 {tramp} {vdd} {tramp+250u} {vdd} {tramp+251u} {settle2*vdd})
 vrng rng 0 dc {rhi*vdd} pwl(0 0 {tramp} {rhi*vdd})
 btemp tk 0 v=temper
 
 * TIME-STEP AID
-* Breakpoints every 0.25 us over the first 100 us, on a bench node alone: with longer steps the
-* supply check's pnp stops the slow-corner power-up with 'timestep too small' at 97% of the ramp.
+* Breakpoints every 0.25 us over the first 100 us, on a bench node alone: with longer steps a
+* slow-corner power-up once stopped with 'timestep too small' at 97% of the ramp.
 vtick tick 0 pulse(0 1 0 0.1u 0.1u 0.05u 0.25u 400)
 rtick tick 0 1k
 

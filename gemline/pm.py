@@ -19,9 +19,19 @@ from . import ngspice
 
 MODES = ("normal", "settle")
 RANGES = ("hi", "lo")
-# deck parameters of each configuration
-CONFIGURATIONS = {("normal", "hi"): {"settle": 0, "rhi": 1}, ("normal", "lo"): {"settle": 0, "rhi": 0},
-                  ("settle", "hi"): {"settle": 1, "rhi": 1}, ("settle", "lo"): {"settle": 1, "rhi": 0}}
+# deck parameters of each configuration: "stage1" holds stage 2 in settle mode while stage 1 runs
+# normally, as between the falls of settle1 and settle2 after a reset
+CONFIGURATIONS = {("normal", "hi"): {"settle1": 0, "settle2": 0, "rhi": 1},
+                  ("normal", "lo"): {"settle1": 0, "settle2": 0, "rhi": 0},
+                  ("settle", "hi"): {"settle1": 1, "settle2": 1, "rhi": 1},
+                  ("settle", "lo"): {"settle1": 1, "settle2": 1, "rhi": 0},
+                  ("stage1", "hi"): {"settle1": 0, "settle2": 1, "rhi": 1},
+                  ("stage1", "lo"): {"settle1": 0, "settle2": 1, "rhi": 0}}
+# configuration that measures each stage's loops in each mode. Stage 1's normal loops come with
+# stage 2 in settle mode: the lpf isolates stage 2 from stage 1's loop at its crossover, and the
+# dc operating point of stage 2 in normal mode does not always converge (Design failures,
+# operating points); the fully normal configuration gives stage 1's check figures.
+SOURCE = {1: {"normal": "stage1", "settle": "settle"}, 2: {"normal": "normal", "settle": "settle"}}
 # operating-point figures that the deck prints for its configuration
 OPERATING = ("op_in1_mv", "op_in2_mv", "op_cm1_mv", "op_cm2_mv", "drift_in1_mv", "drift_in2_mv")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -162,34 +172,57 @@ def bandwidth(frequency, gain):
     return a0, 10 ** (a0 / 20) * corner, unity
 
 
-def figures(folder):
-    """Every figure of the bench from the deck's files in folder, locked rows first."""
+def _read_configuration(folder, configuration, band):
+    """The four runs of one configuration, by stage: {(number, stage): signals}; LoopError if a
+    file is missing or garbled."""
     runs, frequency = {}, None
-    for mode in MODES:
-        for band in RANGES:
-            for number in range(1, 5):
-                path = folder / f"pm_{mode}_{band}_{number}.txt"
-                if not path.is_file():
-                    raise LoopError(f"{path}: missing (the deck did not write it)")
-                found, signals = read_ac(path)
-                if frequency is None:
-                    frequency = found
-                elif len(found) != len(frequency) or not np.allclose(found, frequency):
-                    raise LoopError(f"{path}: another frequency sweep than the other runs")
-                for stage in (1, 2):
-                    wanted = {f"{name}{stage}" for name in SIGNALS}
-                    if not wanted <= set(signals):
-                        raise LoopError(f"{path}: missing {' '.join(sorted(wanted - set(signals)))}")
-                    runs[mode, band, number, stage] = {name: signals[f"{name}{stage}"] for name in SIGNALS}
+    for number in range(1, 5):
+        path = folder / f"pm_{configuration}_{band}_{number}.txt"
+        if not path.is_file():
+            raise LoopError(f"{path}: missing (the deck did not write it)")
+        found, signals = read_ac(path)
+        if frequency is None:
+            frequency = found
+        elif len(found) != len(frequency) or not np.allclose(found, frequency):
+            raise LoopError(f"{path}: another frequency sweep than the other runs")
+        for stage in (1, 2):
+            wanted = {f"{name}{stage}" for name in SIGNALS}
+            if not wanted <= set(signals):
+                raise LoopError(f"{path}: missing {' '.join(sorted(wanted - set(signals)))}")
+            runs[number, stage] = {name: signals[f"{name}{stage}"] for name in SIGNALS}
+    return frequency, runs
+
+
+def figures(folder, failed=()):
+    """Every figure of the bench from the deck's files in folder, locked rows first.
+
+    failed holds the (configuration, band) pairs whose deck gave no record: their loops are left
+    out, so that a row that needs one has no figure and fails. Returns the printed lines and the
+    loops without a margin."""
+    records, frequency = {}, None
+    for configuration, band in CONFIGURATIONS:
+        if (configuration, band) in failed:
+            continue
+        found, records[configuration, band] = _read_configuration(folder, configuration, band)
+        if frequency is None:
+            frequency = found
+        elif len(found) != len(frequency) or not np.allclose(found, frequency):
+            raise LoopError(f"pm_{configuration}_{band}: another frequency sweep than the other runs")
+
+    def loops(stage, configuration, band):
+        run = {kind: records[configuration, band][number, stage] for kind, number in RUNS[stage].items()}
+        return run, {f"ota{stage}": differential_loop(run["dmv"], run["dmi"]),
+                     f"cm{stage}": common_mode_loop(run["cms"], run["cmo"])}
 
     values, unstable = {}, []
-    for mode in MODES:
-        for band in RANGES:
-            for stage in (1, 2):
-                run = {kind: runs[mode, band, number, stage] for kind, number in RUNS[stage].items()}
-                loops = {f"ota{stage}": differential_loop(run["dmv"], run["dmi"]),
-                         f"cm{stage}": common_mode_loop(run["cms"], run["cmo"])}
-                for loop, gain in loops.items():
+    for stage in (1, 2):
+        for mode in MODES:
+            for band in RANGES:
+                configuration = SOURCE[stage][mode]
+                if (configuration, band) not in records:
+                    continue
+                run, gains = loops(stage, configuration, band)
+                for loop, gain in gains.items():
                     name = f"{loop}_{band}_{mode}"
                     try:
                         values[name] = margin(frequency, gain)
@@ -197,6 +230,14 @@ def figures(folder):
                         unstable.append(f"{name}: {error}")
                 if mode == "normal" and band == "hi":
                     values[f"ota{stage}_open"] = bandwidth(frequency, open_loop_gain(run["dmv"], run["dmi"]))
+    # stage 1's normal loops again with stage 2 in normal mode too, where that configuration ran
+    for band in RANGES:
+        if ("normal", band) in records:
+            for loop, gain in loops(1, "normal", band)[1].items():
+                try:
+                    values[f"{loop}_{band}_normal_check"] = margin(frequency, gain)
+                except LoopError as error:
+                    unstable.append(f"{loop}_{band}_normal_check: {error}")
 
     lines = {}
     worst = {"ota1": [f"ota1_{band}_{mode}" for band in RANGES for mode in MODES],
@@ -260,25 +301,25 @@ def main():
             print(f"{name} is not set", file=sys.stderr)
             return 2
     root, folder = Path.cwd(), Path(os.environ["SIGNOFF_DIR"])
+    printed, failed = [], {}
+    for configuration, band in CONFIGURATIONS:
+        try:
+            printed += run_configuration(root, folder, configuration, band)
+        except (LoopError, ngspice.NgspiceError, subprocess.TimeoutExpired) as error:
+            failed[configuration, band] = error
     try:
-        printed, failed = [], []
-        for mode, band in CONFIGURATIONS:
-            try:
-                printed += run_configuration(root, folder, mode, band)
-            except (LoopError, ngspice.NgspiceError, subprocess.TimeoutExpired) as error:
-                failed.append(f"{mode} {band}: {error}")
-        if failed:
-            print("\n".join(printed))
-            raise LoopError("; ".join(failed))
-        lines, unstable = figures(folder)
-    except (LoopError, ngspice.NgspiceError, subprocess.TimeoutExpired) as error:
+        lines, unstable = figures(folder, failed)
+    except (LoopError, ngspice.NgspiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines + printed))
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    # a configuration that failed leaves the rows that need it without a figure, and says why
+    for (configuration, band), error in failed.items():
+        print(f"pm: no record of the {configuration} {band} configuration: {error}", file=sys.stderr)
     for text in unstable:
         print(f"pm: no phase margin, {text}", file=sys.stderr)
-    return 0
+    return 1 if len(failed) == len(CONFIGURATIONS) else 0
 
 
 if __name__ == "__main__":

@@ -123,25 +123,26 @@ def write_run(path, stage_signals):
 
 
 def write_bench(folder, ota1_gain):
-    """The deck's sixteen files for loops of known margins; ota1_gain maps mode to OTA1's gain."""
+    """The deck's files of every configuration for loops of known margins; ota1_gain maps the
+    configuration to OTA1's gain (stage 1 runs normally in the normal and stage1 ones)."""
     forward = {"ota2": two_pole(1e3, 10, 2e6)}
     cm = common_mode_runs(-two_pole(300, 1e3, 5e6), 1 / (1e-6 + 2j * math.pi * FREQUENCY * 2e-12),
                           1 / 50e6 + 2j * math.pi * FREQUENCY * 0.4e-12, 2j * math.pi * FREQUENCY * 20e-15)
     ones = np.ones(FREQUENCY.size, complex)
-    for mode in pm.MODES:
-        for band in pm.RANGES:
-            dm = {1: differential_runs(two_pole(ota1_gain[mode], 10, 1e6), 0.1 * ones),
-                  2: differential_runs(forward["ota2"], 0.1 * ones)}
-            for number in range(1, 5):
-                signals = {}
-                for stage in (1, 2):
-                    kind = {value: key for key, value in pm.RUNS[stage].items()}[number]
-                    run = {"dmv": dm[stage][0], "dmi": dm[stage][1], "cms": cm[0], "cmo": cm[1]}[kind]
-                    signals[stage] = {name: run.get(name, ones) for name in SIGNAL_NAMES}
-                write_run(folder / f"pm_{mode}_{band}_{number}.txt", signals)
+    for mode, band in pm.CONFIGURATIONS:
+        dm = {1: differential_runs(two_pole(ota1_gain[mode], 10, 1e6), 0.1 * ones),
+              2: differential_runs(forward["ota2"], 0.1 * ones)}
+        for number in range(1, 5):
+            signals = {}
+            for stage in (1, 2):
+                kind = {value: key for key, value in pm.RUNS[stage].items()}[number]
+                run = {"dmv": dm[stage][0], "dmi": dm[stage][1], "cms": cm[0], "cmo": cm[1]}[kind]
+                signals[stage] = {name: run.get(name, ones) for name in SIGNAL_NAMES}
+            write_run(folder / f"pm_{mode}_{band}_{number}.txt", signals)
 
 
-@pytest.mark.parametrize("gains", [{"normal": 1e4, "settle": 1e2}, {"normal": 1e2, "settle": 1e4}])
+@pytest.mark.parametrize("gains", [{"normal": 1e4, "stage1": 1e4, "settle": 1e2},
+                                   {"normal": 1e2, "stage1": 1e2, "settle": 1e4}])
 def test_ota1_row_is_the_worse_mode_in_both_orders(tmp_path, gains):
     write_bench(tmp_path, gains)
     lines, unstable = pm.figures(tmp_path)
@@ -152,15 +153,32 @@ def test_ota1_row_is_the_worse_mode_in_both_orders(tmp_path, gains):
     assert {"ota1_deg", "ota2_hi_deg", "ota2_lo_deg", "cm1_deg", "cm2_deg", "ota1_a0_db", "ota1_gbw_mhz"} <= set(found)
 
 
+def test_stage1_normal_loop_comes_from_the_stage1_configuration(tmp_path):
+    # a low-gain OTA1 in the fully normal configuration only moves the check figure
+    write_bench(tmp_path, {"normal": 1e2, "stage1": 1e4, "settle": 1e4})
+    found = dict(line.split(" = ") for line in pm.figures(tmp_path)[0])
+    assert float(found["ota1_hi_normal_deg"]) == pytest.approx(two_pole_margin(1e4 / 1.1, 10, 1e6)[0], abs=0.5)
+    assert float(found["ota1_hi_normal_check_deg"]) == pytest.approx(two_pole_margin(1e2 / 1.1, 10, 1e6)[0], abs=0.5)
+
+
+def test_failed_configuration_leaves_its_rows_without_figures(tmp_path):
+    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
+    for path in tmp_path.glob("pm_normal_lo_*.txt"):
+        path.unlink()
+    found = dict(line.split(" = ") for line in pm.figures(tmp_path, failed={("normal", "lo")})[0])
+    assert {"ota1_deg", "cm1_deg", "ota2_hi_deg"} <= set(found)
+    assert not {"ota2_lo_deg", "cm2_deg", "ota1_lo_normal_check_deg"} & set(found)
+
+
 def test_missing_run_names_the_file(tmp_path):
-    write_bench(tmp_path, {"normal": 1e3, "settle": 1e3})
+    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
     (tmp_path / "pm_settle_lo_3.txt").unlink()
     with pytest.raises(pm.LoopError, match="pm_settle_lo_3.txt"):
         pm.figures(tmp_path)
 
 
 def test_garbled_run_fails(tmp_path):
-    write_bench(tmp_path, {"normal": 1e3, "settle": 1e3})
+    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
     path = tmp_path / "pm_normal_hi_1.txt"
     lines = path.read_text().splitlines()
     lines[5] = lines[5].replace("e", "x", 3)
