@@ -1,4 +1,4 @@
-GEMLINE-CHOPPER dcpath bench: DC paths of both OTA inputs, settled from power-up, and the pseudo-resistors
+GEMLINE-CHOPPER dcpath bench: DC paths of both OTA inputs, stage 2 in both ranges, settled from power-up
 .include spice/stage1.spice
 .include spice/stage2.spice
 .include benches/electrode.spice
@@ -35,6 +35,18 @@ xstage2 vdd vss lp ln o2p o2n settle2 rng ib2 vcm2 vpr1 vprn stage2
 clp o2p vss 2p
 cln o2n vss 2p
 
+* STAGE 2 IN THE LOW RANGE
+* a second stage 2 on the same lpf outputs with rng low, on a bias cell of its own (ib2 feeds one
+* OTA's diode); in the low range the range switches are on and sit on gp
+vrngl rngl 0 0
+xbiasl vdd vss pd ib1l ib2l vcm1l vcm2l vpr1l vprnl rdyl bias
+vib1l ib1l ib1ls 0
+* the second bias cell's ib1 sinks from a copy of OTA1's bias diode, as in the core
+xdiode1l ib1ls ib1ls vdd vdd sg13_lv_pmos w=5u l=1u ng=1 m=1
+xstage2l vdd vss lp ln o3p o3n settle2 rngl ib2l vcm2l vpr1l vprnl stage2
+clpl o3p vss 2p
+clnl o3n vss 2p
+
 .tran 1m 60m 0 2m uic
 
 .control
@@ -52,6 +64,12 @@ meas tran o2p_v find v(o2p) at=60m
 meas tran o2n_v find v(o2n) at=60m
 meas tran vcm1_v find v(vcm1) at=60m
 meas tran vcm2_v find v(vcm2) at=60m
+let in2l = v(xstage2l.gp) - (v(o3p)+v(o3n))/2
+meas tran in2l_v find in2l at=60m
+meas tran half2l_v find in2l at=30m
+meas tran o3p_v find v(o3p) at=60m
+meas tran o3n_v find v(o3n) at=60m
+meas tran vcm2l_v find v(vcm2l) at=60m
 let in1_mv = 1000*in1_v
 let in2_mv = 1000*in2_v
 let drift1_mv = 1000*(in1_v - half1_v)
@@ -60,7 +78,10 @@ let cm1_mv = 1000*((o1p_v + o1n_v)/2 - vcm1_v)
 let cm2_mv = 1000*((o2p_v + o2n_v)/2 - vcm2_v)
 let out1_mv = 1000*(o1p_v - o1n_v)
 let out2_mv = 1000*(o2p_v - o2n_v)
-print in1_mv in2_mv drift1_mv drift2_mv cm1_mv cm2_mv out1_mv out2_mv
+let in2lo_mv = 1000*in2l_v
+let drift2lo_mv = 1000*(in2l_v - half2l_v)
+let cm2lo_mv = 1000*((o3p_v + o3n_v)/2 - vcm2l_v)
+print in1_mv in2_mv drift1_mv drift2_mv cm1_mv cm2_mv out1_mv out2_mv in2lo_mv drift2lo_mv cm2lo_mv
 rusage all
 .endc
 .end

@@ -37,7 +37,7 @@ C {lab_pin.sym} 800 30 0 0 {name=l10 lab=on}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CL2 model=cap_cmim w=11u l=11u m=9 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l11 lab=x2}
 C {lab_pin.sym} 1000 30 0 0 {name=l12 lab=op}
-T {range switches: NMOS alone on gp, so no p+ junction to an n-well at vdd leaks into gp; idle units shorted to the output when rng = 1, so no off switch sees a DC drop from gp} 0 170 0 0 0.2 0.2 {}
+T {range switches: NMOS alone on gp, so no p+ junction to an n-well at vdd leaks into gp, and thick-oxide, as on in the low range a thin-oxide one pours its gate current into gp (13 pA at tt; OTA2's input then sat 22 mV above its output common mode at tt and 57 mV at fast); 4u for about 8 kOhm at slow, a zero with the nine units above 10 MHz; idle units shorted to the output when rng = 1, so no off switch sees a DC drop from gp} 0 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l13 lab=rngb}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=rng}
@@ -48,12 +48,12 @@ C {lab_pin.sym} 20 430 0 0 {name=l17 lab=rngb}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=rng}
 C {lab_pin.sym} 20 370 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MR1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MR1N l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l21 lab=x1}
 C {lab_pin.sym} 180 200 0 0 {name=l22 lab=rngb}
 C {lab_pin.sym} 220 230 0 0 {name=l23 lab=gp}
 C {lab_pin.sym} 220 200 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MR2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MR2N l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l29 lab=x2}
 C {lab_pin.sym} 380 200 0 0 {name=l30 lab=rngb}
 C {lab_pin.sym} 420 230 0 0 {name=l31 lab=gn}
