@@ -249,9 +249,40 @@ threshold: its Vsg spreads 0.22 V over the corners. A check built from two pnpMP
 (1 and 8 units) and a PTAT drop against vdd tripped at 1.02 to 1.06 V over the corners and
 0 to 70 C. Its first comparator read 'ready' at 0.55 V with its mirror dead, and a symmetric
 version at 0.60 V; swapping the inputs fixed that. But ngspice stopped with 'timestep too
-small' on the pnp at the trip in every bench that ramps the supply, and only tighter tolerances
-(five to eight times the CPU) got through it. The check was taken out again; rdy still rises
-near 0.6 V (startup bench, row rdy_supply), and the item stands in signoff/pending.
+small' at the trip in every bench that ramps the supply, naming the pnp, and only tighter
+tolerances (five to eight times the CPU) got through it, so the check was taken out once.
+
+Cause: not the pnp. With both pnps replaced by ideal diodes ngspice still stopped, naming the
+diode; holding the gate of MAS (the check's output switch, in series in the ready circuit's leg
+A) high let every one of six 1 ms ramps of 0.997 to 1.003 ms through at tt, where two or three
+of six stalled before. The check's output switched the current of leg A abruptly at the trip.
+A constant pnp base resistance, RC filters between the pnp nodes and the comparator, no
+hysteresis and extra capacitance each seemed to help in single runs and failed over the six
+perturbed ramps, so each change is now judged over six ramps.
+
+Fix: the check's 'supply low' output kn drives a logic gate only, rdy = NOR(c, kn) in nor2
+sizes, and leg A's switch is back on the 2/3 vdd tap as before. The trip sits at 1.040 V (tt),
+1.054 V (slow) and 1.016 V (fast) on the 1 ms ramp of the startup bench (schematic core), and
+at 1.054 V at 0 C and 1.016 V at 70 C at every process on the bias cell alone, so rdy rises at
+1.08 V at ff and 70 C too. All 18 perturbed ramps (tt, slow, fast) ran through at the project's
+tolerances. The bias draws 7.5 uA at tt and 2.7 nA with pd high. The startup bench's common
+modes after the 1 ms ramp are now 42 mV (OTA1) and -27 mV (OTA2) from their references at
+slow, where OTA1 ended 190 mV off before. The trip's spread under mismatch is not simulated.
+
+Low-range DC path: gate current of the range switch
+---------------------------------------------------
+
+A small deck of the bias cell, fb2 and OTA2, settled for 3 s from power-up, put OTA2's input
+22 mV above its output common mode at tt and 57 mV at fast in the low range (6 mV at slow),
+and under 1 mV in the high range; the dcpath bench had settled stage 2 in the high range only.
+Cause: in the low range the range switch XMR1N (thin-oxide NMOS, 2 um x 0.13 um) is on between
+the idle Cf2 units and gp, and its gate current (13 pA at tt with 0.9 V on the gate, from an
+operating point of the switch alone) flows into gp, where only fb2's pseudo-resistor, about
+2 GOhm, takes it away. A thin-oxide TG in place of the PMOS-free switch on the other side
+changed nothing. Fix: thick-oxide range switches (sg13_hv_nmos 4 um x 0.45 um, about 8 kOhm on
+at slow), with no gate current in the kit's model: 0.7 mV at tt, 0.2 mV at slow, 3.7 mV at fast
+in the small deck, and the dcpath bench now also settles a stage 2 in the low range (row
+dcpath_in2_lo, 3.74 mV at fast, schematic stage 2).
 
 Extracted core too slow to simulate
 -----------------------------------
@@ -275,11 +306,26 @@ an optran settle on the bias cell stopped with 'timestep too small' at power-up.
 transient followed by .nodeset lines from its final state gave an op in 7 Newton iterations
 for the first configuration, but moving to the next configuration in the same ngspice process
 failed and fell back to the transient op, which the runner rejects. Each configuration now
-runs in its own ngspice process, and the op from the nodesets still falls back in normal mode,
-where the OTA inputs hang on the pseudo-resistors alone (low range at tt and fast, both ranges
-at slow); settle mode converges everywhere. ngspice sets no nodesets on the internal nodes of
-the kit's compiled models (rppd's and the MOS models'), which is one suspect. pm gives no
-figure, and the noise bench none at slow.
+runs in its own ngspice process, and the op from the nodesets still falls back in normal mode
+(low range at tt and fast, both ranges at slow); settle mode converges everywhere.
+
+Attempts on the failing low-range configuration at tt, from its expanded deck with nodesets:
+ITL1 = 1000, gmin 1e-15, gshunt or rshunt at 1e-15 S, pivrel 0.1, vntol 1e-4, reltol 1e-3 and
+noopiter all fell back; an explicit optran with the supplies at their DC values left the bias
+cell in its zero-current state (no ramp to kick it), and with a 50 us supply ramp stopped with
+'timestep too small'; a 600 ms power-up instead of 60 ms, and a dc sweep of the settle controls
+or of the range bit from a configuration that converges, failed at their first point.
+
+Bisecting: stage 1 with the bias cell and lpf (stage 2 removed) converges from the same
+nodesets, and a small deck of the bias cell, fb2 and OTA2 reproduces the failure in the low range
+in 20 s. It converges with fb2's element as its PMOS alone, or with its PMOS at 2 um instead of
+8 um, or with the range switch between x1 and gp replaced by a short, and fails with that switch
+as a thin- or thick-oxide NMOS, with or without the induced-gate-noise node of the MOS model
+(SWIGN), and with nodesets or without. The low-range failure therefore sits with the on range
+switch and fb2's PMOS-NMOS element together; its mechanism inside Newton is not found. Stage 1's
+normal-mode loops are now measured with stage 2 held in settle mode (a state of the settle
+sequence, between the falls of settle1 and settle2); stage 2's normal-mode loops in the low
+range have no figure.
 
 Settle sequence after a long power-down
 ---------------------------------------
