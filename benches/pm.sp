@@ -52,8 +52,14 @@ ii1n 0 x1n dc 0 ac 0
 vi1p o1p x1p dc 0 ac 0
 vi1n o1n x1n dc 0 ac 0
 xfb1 chp chn g1p g1n o1p o1n settle1 vpr1 vprn vdd vss vcm1 fb1
-* current into OTA1's common-mode sense node
-is1 0 xcore.vcms dc 0 ac 0
+* OTA1's common-mode feedback: a current into its sense node vcms through the ammeter vs1, and a
+* break at the gates of its output PMOS (node vcp): the deck moves those gates to vcpg in the
+* settled netlist, vp1 joins the two and injects in series, ip1 (ammeter vq1) in shunt
+is1 0 s1 dc 0 ac 0
+vs1 s1 xcore.vcms 0
+vp1 xcore.vcpg xcore.vcp dc 0 ac 0
+ip1 0 q1 dc 0 ac 0
+vq1 q1 xcore.vcp 0
 
 * LOAD OF STAGE 1
 xdemod vdd vss o1p o1n dp dn ph1 ph1b ph2 ph2b chop_out
@@ -68,7 +74,11 @@ ii2p 0 x2p dc 0 ac 0
 ii2n 0 x2n dc 0 ac 0
 vi2p o2p x2p dc 0 ac 0
 vi2n o2n x2n dc 0 ac 0
-is2 0 xota2.vcms dc 0 ac 0
+is2 0 s2 dc 0 ac 0
+vs2 s2 xota2.vcms 0
+vp2 xota2.vcpg xota2.vcp dc 0 ac 0
+ip2 0 q2 dc 0 ac 0
+vq2 q2 xota2.vcp 0
 cl2p o2p vss 2p
 cl2n o2n vss 2p
 
@@ -94,8 +104,14 @@ set tran_in2 = "$&tran_in2"
 set celsius = "$&celsius"
 listing r > expanded.sp
 wrnodev settled.ic
-shell 'grep -v -F -x .end expanded.sp > settled.sp'
+* The gates of each OTA's output PMOS (gate on vcp, and neither drain nor source, so not the
+* diode) move to vcpg, behind vp1 and vp2, and vcpg starts where vcp settled; the log states how
+* many gates moved in each OTA, which gemline.pm checks.
+shell 'grep -v -F -x .end expanded.sp | sed -e "/^n[.][^ ]* [^ ]* \([a-z0-9_]*[.]vcp\) \1 /b" -e "/^n[.][^ ]* \([a-z0-9_]*[.]vcp\) \1 /b" -e "s/^\(n[.]\(xcore\|xota2\)[.][^ ]* [^ ]*\) \([a-z0-9_]*[.]vcp\) /\1 \3g /" > settled.sp'
+shell 'grep -c "^n[.]xcore[.][^ ]* [^ ]* xcore[.]vcpg " settled.sp | sed -e "s/^/gates_moved_1 = /"'
+shell 'grep -c "^n[.]xota2[.][^ ]* [^ ]* xota2[.]vcpg " settled.sp | sed -e "s/^/gates_moved_2 = /"'
 shell 'sed -e s/^.ic/.nodeset/ settled.ic >> settled.sp'
+shell 'sed -n -e "s/^[.]ic v(\(xcore\|xota2\)[.]vcp) =/.nodeset v(\1.vcpg) =/p" settled.ic >> settled.sp'
 echo .option copynodesets >> settled.sp
 echo .temp $celsius >> settled.sp
 echo .end >> settled.sp
@@ -113,84 +129,73 @@ let drift_in2_mv = 1000*(in2 - $tran_in2)
 print op_in1_mv op_in2_mv op_cm1_mv op_cm2_mv drift_in1_mv drift_in2_mv
 
 * AC INJECTIONS
-* One ac run per injection. Differential and common-mode injections do not mix in
-* the symmetrical circuit, so each run drives one of each, on different stages:
-* dmv and dmi are Middlebrook's voltage and current injections at the OTA outputs,
-* cms a current into the common-mode sense node, cmo a common-mode current into
-* the outputs.
-foreach run 1 2 3 4
-  alter vi1p acmag = 0
-  alter vi1n acmag = 0
-  alter ii1p acmag = 0
-  alter ii1n acmag = 0
-  alter is1 acmag = 0
-  alter vi2p acmag = 0
-  alter vi2n acmag = 0
-  alter ii2p acmag = 0
-  alter ii2n acmag = 0
-  alter is2 acmag = 0
-  if $run = 1
-    alter vi1p acmag = 0.5
-    alter vi1p acphase = 0
-    alter vi1n acmag = 0.5
-    alter vi1n acphase = 180
-    alter is2 acmag = 1
+* One ac run per injection, and no other injection in that run: an injection into one stage
+* reaches the other through the load and the layout's asymmetry, and 1 A into a sense node
+* swamps a 1 V differential injection there. Each stage has six: dmv and dmi are Middlebrook's
+* voltage and current injections at the OTA outputs, cms a current into the common-mode sense
+* node, cmo a common-mode current into the outputs, cpv and cpi Middlebrook's injections at the
+* gates of the output PMOS. Runs 1 to 6 are stage 1's in that order, 7 to 12 stage 2's. Each
+* record holds every injection as measured (dv, dj, cj, sj, pv, pj), so that gemline.pm can
+* check that its run made its own injection alone.
+foreach run 1 2 3 4 5 6 7 8 9 10 11 12
+  foreach source vi1p vi1n ii1p ii1n is1 vp1 ip1 vi2p vi2n ii2p ii2n is2 vp2 ip2
+    alter $source acmag = 0
+    alter $source acphase = 0
   end
-  if $run = 2
-    alter ii1p acmag = 0.5
-    alter ii1p acphase = 0
-    alter ii1n acmag = 0.5
-    alter ii1n acphase = 180
-    alter ii2p acmag = 1
-    alter ii2p acphase = 0
-    alter ii2n acmag = 1
-    alter ii2n acphase = 0
+  let which = 1 + floor(($run - 1)/6)
+  let kind = $run - 6*(which - 1)
+  set s = "$&which"
+  if kind = 1
+    alter vi{$s}p acmag = 0.5
+    alter vi{$s}n acmag = 0.5
+    alter vi{$s}n acphase = 180
   end
-  if $run = 3
-    alter is1 acmag = 1
-    alter vi2p acmag = 0.5
-    alter vi2p acphase = 0
-    alter vi2n acmag = 0.5
-    alter vi2n acphase = 180
+  if kind = 2
+    alter ii{$s}p acmag = 0.5
+    alter ii{$s}n acmag = 0.5
+    alter ii{$s}n acphase = 180
   end
-  if $run = 4
-    alter ii1p acmag = 1
-    alter ii1p acphase = 0
-    alter ii1n acmag = 1
-    alter ii1n acphase = 0
-    alter ii2p acmag = 0.5
-    alter ii2p acphase = 0
-    alter ii2n acmag = 0.5
-    alter ii2n acphase = 180
+  if kind = 3
+    alter is{$s} acmag = 1
+  end
+  if kind = 4
+    alter ii{$s}p acmag = 1
+    alter ii{$s}n acmag = 1
+  end
+  if kind = 5
+    alter vp{$s} acmag = 1
+  end
+  if kind = 6
+    alter ip{$s} acmag = 1
   end
   ac dec 20 1 10g
+  let po1 = v(xcore.vcpg)
+  let po2 = v(xota2.vcpg)
   foreach stage 1 2
-    let vx = v(x{$stage}p) - v(x{$stage}n)
-    let vo = v(o{$stage}p) - v(o{$stage}n)
-    let vg = v(g{$stage}p) - v(g{$stage}n)
-    let ia = i(va{$stage}p) - i(va{$stage}n)
-    let ii = i(vi{$stage}p) - i(vi{$stage}n)
-    let oc = (v(x{$stage}p) + v(x{$stage}n))/2
-    let vx{$stage}_re = real(vx)
-    let vx{$stage}_im = imag(vx)
-    let vo{$stage}_re = real(vo)
-    let vo{$stage}_im = imag(vo)
-    let vg{$stage}_re = real(vg)
-    let vg{$stage}_im = imag(vg)
-    let ia{$stage}_re = real(ia)
-    let ia{$stage}_im = imag(ia)
-    let ii{$stage}_re = real(ii)
-    let ii{$stage}_im = imag(ii)
-    let oc{$stage}_re = real(oc)
-    let oc{$stage}_im = imag(oc)
+    let vx{$stage} = v(x{$stage}p) - v(x{$stage}n)
+    let vo{$stage} = v(o{$stage}p) - v(o{$stage}n)
+    let vg{$stage} = v(g{$stage}p) - v(g{$stage}n)
+    let ia{$stage} = i(va{$stage}p) - i(va{$stage}n)
+    let ii{$stage} = i(vi{$stage}p) - i(vi{$stage}n)
+    let oc{$stage} = (v(x{$stage}p) + v(x{$stage}n))/2
+    let sc{$stage} = v(s{$stage})
+    let px{$stage} = v(q{$stage})
+    let pi{$stage} = i(vp{$stage})
+    let rf{$stage} = v(vcm{$stage})
+    let dv{$stage} = vo{$stage} - vx{$stage}
+    let jp = -(i(va{$stage}p) + i(vi{$stage}p))
+    let jn = -(i(va{$stage}n) + i(vi{$stage}n))
+    let dj{$stage} = jp - jn
+    let cj{$stage} = jp + jn
+    let sj{$stage} = i(vs{$stage})
+    let pv{$stage} = po{$stage} - px{$stage}
+    let pj{$stage} = i(vq{$stage})
   end
-  let sense1 = v(xcore.vcms)
-  let sense2 = v(xota2.vcms)
-  let sc1_re = real(sense1)
-  let sc1_im = imag(sense1)
-  let sc2_re = real(sense2)
-  let sc2_im = imag(sense2)
-  wrdata pm_{$run}.txt vx1_re vx1_im vo1_re vo1_im vg1_re vg1_im ia1_re ia1_im ii1_re ii1_im oc1_re oc1_im sc1_re sc1_im vx2_re vx2_im vo2_re vo2_im vg2_re vg2_im ia2_re ia2_im ii2_re ii2_im oc2_re oc2_im sc2_re sc2_im
+  foreach name vx1 vo1 vg1 ia1 ii1 oc1 sc1 px1 po1 pi1 rf1 dv1 dj1 cj1 sj1 pv1 pj1 vx2 vo2 vg2 ia2 ii2 oc2 sc2 px2 po2 pi2 rf2 dv2 dj2 cj2 sj2 pv2 pj2
+    let {$name}_re = real({$name})
+    let {$name}_im = imag({$name})
+  end
+  wrdata pm_{$run}.txt vx1_re vx1_im vo1_re vo1_im vg1_re vg1_im ia1_re ia1_im ii1_re ii1_im oc1_re oc1_im sc1_re sc1_im px1_re px1_im po1_re po1_im pi1_re pi1_im rf1_re rf1_im dv1_re dv1_im dj1_re dj1_im cj1_re cj1_im sj1_re sj1_im pv1_re pv1_im pj1_re pj1_im vx2_re vx2_im vo2_re vo2_im vg2_re vg2_im ia2_re ia2_im ii2_re ii2_im oc2_re oc2_im sc2_re sc2_im px2_re px2_im po2_re po2_im pi2_re pi2_im rf2_re rf2_im dv2_re dv2_im dj2_re dj2_im cj2_re cj2_im sj2_re sj2_im pv2_re pv2_im pj2_re pj2_im
 end
 rusage all
 .endc

@@ -35,11 +35,26 @@ SOURCE = {1: {"normal": "stage1", "settle": "settle"}, 2: {"normal": "normal", "
 # operating-point figures that the deck prints for its configuration
 OPERATING = ("op_in1_mv", "op_in2_mv", "op_cm1_mv", "op_cm2_mv", "drift_in1_mv", "drift_in2_mv")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-# run of the deck that drives each injection, by stage
-RUNS = {1: {"dmv": 1, "dmi": 2, "cms": 3, "cmo": 4}, 2: {"dmv": 3, "dmi": 4, "cms": 1, "cmo": 2}}
-SIGNALS = ("vx", "vo", "vg", "ia", "ii", "oc", "sc")
-SENSE_A = 1.0                 # ac current into the common-mode sense node
-OUTPUT_CM_A = 2.0             # ac current into the outputs in common mode, 1 A into each
+# the deck's runs, one injection each: Middlebrook's voltage and current injections at the OTA
+# outputs (dmv, dmi), a current into the common-mode sense node (cms), a common-mode current into
+# the outputs (cmo), Middlebrook's injections at the gates of the output PMOS (cpv, cpi); stage 1's
+# are runs 1 to 6, stage 2's runs 7 to 12
+KINDS = ("dmv", "dmi", "cms", "cmo", "cpv", "cpi")
+RUNS = {stage: {kind: 6 * (stage - 1) + index + 1 for index, kind in enumerate(KINDS)} for stage in (1, 2)}
+# each injection as the deck measures it in every run, and its amplitude in its own run: the
+# differential voltage and current at the outputs (1 V, 1 A), the current into the sense node
+# (1 A), the common-mode current into the outputs (1 A into each), the voltage and current at vcp
+INJECTION = {"dmv": ("dv", 1.0), "dmi": ("dj", 1.0), "cms": ("sj", 1.0), "cmo": ("cj", 2.0),
+             "cpv": ("pv", 1.0), "cpi": ("pj", 1.0)}
+# an injection other than the run's own must be zero to this share of the amplitude: the swamped
+# loops of an earlier deck, which drove two injections per run, came from such a second one
+STRAY = 1e-6
+SIGNALS = ("vx", "vo", "vg", "ia", "ii", "oc", "sc", "px", "po", "pi", "rf") + tuple(name for name, _ in INJECTION.values())
+# the sense-node break leaves the CMFB amplifier's reference input closed through the rest of the
+# circuit; where that reference follows the outputs' common mode (OTA1 in settle mode returns its
+# outputs to vcm1 through fb1), the circuit so broken holds a positive loop and the sense-node
+# reading is no margin. Share of the output common mode at the reference above which it is not one.
+REFERENCE_SHARE = 0.01
 
 
 class LoopError(Exception):
@@ -103,16 +118,43 @@ def common_mode_loop(sense_run, output_run):
     s_a, o_a = sense_run["sc"], sense_run["oc"]
     s_b, o_b = output_run["sc"], output_run["oc"]
     rho = s_b / o_b
-    ys = SENSE_A / (s_a / rho - o_a)
+    ys = sense_run["sj"] / (s_a / rho - o_a)
     # [s_a, Ys (s_a - o_a); s_b, Ys (s_b - o_b) + j] [G; Z] = [o_a; o_b]
     a11, a12 = s_a, ys * (s_a - o_a)
-    a21, a22 = s_b, ys * (s_b - o_b) + OUTPUT_CM_A
+    a21, a22 = s_b, ys * (s_b - o_b) + output_run["cj"]
     determinant = a11 * a22 - a12 * a21
     if np.any(determinant == 0):
         raise LoopError("the common-mode runs do not determine the loop (singular)")
     gain = (o_a * a22 - a12 * o_b) / determinant
     impedance = (a11 * o_b - a21 * o_a) / determinant
     return -rho * gain / (1 + impedance * ys * (1 - rho))
+
+
+def cmfb_loop(voltage_run, current_run):
+    """Loop gain of the common-mode feedback broken at the gates of the output PMOS (vcp): Tv =
+    -px/po with the series voltage injected, Ti = -(pj + pi)/pi with the current pj injected
+    (the current that the CMFB amplifier's side returns over the current from the gates' side)."""
+    tv = -voltage_run["px"] / voltage_run["po"]
+    ti = -(current_run["pj"] + current_run["pi"]) / current_run["pi"]
+    return middlebrook(tv, ti)
+
+
+def reference_share(output_run):
+    """|v(reference)/v(output common mode)| at the first frequency, with a common-mode current
+    into the outputs."""
+    return float(abs(output_run["rf"][0] / output_run["oc"][0]))
+
+
+def check_injections(path, number, runs):
+    """LoopError unless run number made its own injection at its amplitude and every other
+    injection of either stage is zero; runs maps the stage to its signals in that run."""
+    for stage in (1, 2):
+        for kind, (name, amplitude) in INJECTION.items():
+            wanted = amplitude if RUNS[stage][kind] == number else 0.0
+            error = float(np.max(np.abs(runs[stage][name] - wanted)))
+            if error > STRAY * amplitude:
+                what = "its own injection is off" if wanted else "another injection is not zero"
+                raise LoopError(f"{path}: {what}: {name}{stage} departs by {error:.3g} from {wanted:g}")
 
 
 def open_loop_gain(voltage_run, current_run):
@@ -137,7 +179,10 @@ def _crossing(frequency, values, level, start=0):
 def margin(frequency, loop):
     """Phase margin in degrees at the worst fall of |T| through 1, the first such frequency, the
     number of crossings of 0 dB and T at the first frequency; LoopError for positive feedback at
-    low frequency or a loop gain that never falls through 1."""
+    low frequency or a loop gain that never falls through 1. The phase is unwrapped from the
+    first frequency, and the margin is its distance from -180 or +180 deg, whichever is nearer: a
+    loop that leads at its crossing (settle mode's can) is as far from -1 as one that lags by as
+    much, and one unwrapped past -180 deg has a negative margin."""
     magnitude = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
     t0_db, t0_deg = 20 * math.log10(magnitude[0]), float(phase[0])
@@ -153,7 +198,7 @@ def margin(frequency, loop):
         if index is None:
             break
         share = math.log(crossing / frequency[index]) / math.log(frequency[index + 1] / frequency[index])
-        margins.append(180 + phase[index] + share * (phase[index + 1] - phase[index]))
+        margins.append(180 - abs(phase[index] + share * (phase[index + 1] - phase[index])))
         first = crossing if first is None else first
         start = index + 1
     if not margins:
@@ -176,7 +221,7 @@ def _read_configuration(folder, configuration, band):
     """The four runs of one configuration, by stage: {(number, stage): signals}; LoopError if a
     file is missing or garbled."""
     runs, frequency = {}, None
-    for number in range(1, 5):
+    for number in range(1, 6 * len(RUNS) + 1):
         path = folder / f"pm_{configuration}_{band}_{number}.txt"
         if not path.is_file():
             raise LoopError(f"{path}: missing (the deck did not write it)")
@@ -190,6 +235,7 @@ def _read_configuration(folder, configuration, band):
             if not wanted <= set(signals):
                 raise LoopError(f"{path}: missing {' '.join(sorted(wanted - set(signals)))}")
             runs[number, stage] = {name: signals[f"{name}{stage}"] for name in SIGNALS}
+        check_injections(path, number, {stage: runs[number, stage] for stage in (1, 2)})
     return frequency, runs
 
 
@@ -212,22 +258,34 @@ def figures(folder, failed=()):
     def loops(stage, configuration, band):
         run = {kind: records[configuration, band][number, stage] for kind, number in RUNS[stage].items()}
         return run, {f"ota{stage}": differential_loop(run["dmv"], run["dmi"]),
-                     f"cm{stage}": common_mode_loop(run["cms"], run["cmo"])}
+                     f"cm{stage}": cmfb_loop(run["cpv"], run["cpi"]),
+                     f"cm{stage}_sense": common_mode_loop(run["cms"], run["cmo"])}
 
-    values, unstable = {}, []
+    values, unstable, shares = {}, [], {}
+    # the rows' members: every OTA and vcp-break loop, and the sense-node break where it is a margin
+    members = {"ota1": [], "ota2_hi": [], "ota2_lo": [], "cm1": [], "cm2": []}
     for stage in (1, 2):
         for mode in MODES:
             for band in RANGES:
+                members["ota1" if stage == 1 else f"ota2_{band}"].append(f"ota{stage}_{band}_{mode}")
+                members[f"cm{stage}"].append(f"cm{stage}_{band}_{mode}")
                 configuration = SOURCE[stage][mode]
                 if (configuration, band) not in records:
+                    members[f"cm{stage}"].append(f"cm{stage}_sense_{band}_{mode}")
                     continue
                 run, gains = loops(stage, configuration, band)
+                share = shares[f"cm{stage}_{band}_{mode}_reference_share"] = reference_share(run["cmo"])
+                counted = share < REFERENCE_SHARE
+                if counted:
+                    members[f"cm{stage}"].append(f"cm{stage}_sense_{band}_{mode}")
                 for loop, gain in gains.items():
                     name = f"{loop}_{band}_{mode}"
                     try:
                         values[name] = margin(frequency, gain)
                     except LoopError as error:
-                        unstable.append(f"{name}: {error}")
+                        note = "" if counted or not loop.endswith("_sense") else \
+                            f" (not counted: the reference follows {share:.2f} of the output common mode)"
+                        unstable.append(f"{name}: {error}{note}")
                 if mode == "normal" and band == "hi":
                     values[f"ota{stage}_open"] = bandwidth(frequency, open_loop_gain(run["dmv"], run["dmi"]))
     # stage 1's normal loops again with stage 2 in normal mode too, where that configuration ran
@@ -240,13 +298,8 @@ def figures(folder, failed=()):
                     unstable.append(f"{loop}_{band}_normal_check: {error}")
 
     lines = {}
-    worst = {"ota1": [f"ota1_{band}_{mode}" for band in RANGES for mode in MODES],
-             "ota2_hi": [f"ota2_hi_{mode}" for mode in MODES],
-             "ota2_lo": [f"ota2_lo_{mode}" for mode in MODES],
-             "cm1": [f"cm1_{band}_{mode}" for band in RANGES for mode in MODES],
-             "cm2": [f"cm2_{band}_{mode}" for band in RANGES for mode in MODES]}
     # a loop without a margin leaves its row without a figure, so that the row fails
-    for row, names in worst.items():
+    for row, names in members.items():
         if all(name in values for name in names):
             lines[f"{row}_deg"] = min(values[name][0] for name in names)
     for name, value in values.items():
@@ -260,6 +313,7 @@ def figures(folder, failed=()):
             lines[f"{name}_fc_mhz"] = first / 1e6
             lines[f"{name}_crossings"] = crossings
             lines[f"{name}_t0_db"] = t0_db
+    lines.update(shares)
     return [f"{name} = {value:.6g}" for name, value in lines.items()], unstable
 
 
@@ -274,6 +328,20 @@ def operating_point(text):
     return values
 
 
+def gates_moved(text):
+    """How many gates the deck moved from vcp to vcpg in each OTA; LoopError unless both sides'
+    output PMOS moved (at least two in each), or the break would not be where the loop is read."""
+    counts = {}
+    for stage in (1, 2):
+        found = re.findall(rf"(?m)^\s*gates_moved_{stage}\s*=\s*(\d+)\s*$", text)
+        if not found:
+            raise LoopError(f"the deck printed no 'gates_moved_{stage} = count'")
+        counts[f"gates_moved_{stage}"] = int(found[-1])
+        if counts[f"gates_moved_{stage}"] < 2:
+            raise LoopError(f"the deck moved {found[-1]} gates off vcp in OTA{stage}, not both output PMOS")
+    return counts
+
+
 def run_configuration(root, folder, mode, band):
     """benches/pm.sp in one configuration, in its own folder and ngspice process; its ac records
     go to folder as pm_MODE_RANGE_RUN.txt. Returns the printed lines of the configuration."""
@@ -285,12 +353,13 @@ def run_configuration(root, folder, mode, band):
     deck.write_text(ngspice.compose(root / "benches" / "pm.sp", root, CONFIGURATIONS[mode, band],
                                     f"GEMLINE-CHOPPER pm bench, {mode} mode, {band} range"))
     text = ngspice.run(deck, work / "pm.log")
-    for number in range(1, 5):
+    for number in range(1, 6 * len(RUNS) + 1):
         record = work / f"pm_{number}.txt"
         if not record.is_file():
             raise LoopError(f"{record} was not written; see {work / 'pm.log'}")
         record.replace(folder / f"pm_{mode}_{band}_{number}.txt")
     lines = [f"{name.replace('_mv', '')}_{mode}_{band}_mv = {value:.6g}" for name, value in operating_point(text).items()]
+    lines += [f"{name}_{mode}_{band} = {value}" for name, value in gates_moved(text).items()]
     lines += [f"{name}_{mode}_{band} = {value:g}" for name, value in ngspice.facts(text).items()]
     return lines
 

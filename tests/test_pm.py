@@ -6,7 +6,7 @@ import pytest
 from gemline import pm
 
 FREQUENCY = np.logspace(0, 10, 201)
-SIGNAL_NAMES = ("vx", "vo", "vg", "ia", "ii", "oc", "sc")
+SIGNAL_NAMES = pm.SIGNALS
 
 
 def two_pole(gain, first_hz, second_hz):
@@ -38,18 +38,45 @@ def test_middlebrook_gives_the_loaded_loop_gain():
     assert np.allclose(loop, forward / (1 + ratio), rtol=1e-9)
 
 
+def test_a_second_excitation_swamps_the_injection_into_minus_one():
+    # what a second injection in the same run did: a response far larger than the 1 V injection,
+    # common to both sides of the break, takes Tv to -1 and so T to -1 at any frequency
+    forward = two_pole(1e4, 10, 1e6)
+    voltage, current = differential_runs(forward, 0.1 * np.ones_like(forward))
+    swamped = dict(voltage, vx=voltage["vx"] + 1e12, vo=voltage["vo"] + 1e12)
+    assert np.allclose(pm.differential_loop(swamped, current), -1, atol=1e-3)
+
+
+# CMFB BROKEN AT THE OUTPUT PMOS GATES
+def cmfb_runs(forward, ratio):
+    """Voltage and current injection runs at vcp for a loop of gain forward, with the driving side's
+    impedance ratio times the gates' impedance; the current run injects 1 A."""
+    ones = np.ones_like(forward)
+    voltage = {"po": ones, "px": -(forward + ratio)}
+    current = {"pj": ones, "pi": -1 / (1 + (forward + 1) / ratio)}
+    return voltage, current
+
+
+def test_cmfb_loop_gives_the_loaded_loop_gain():
+    forward = two_pole(30, 1e3, 5e6)
+    ratio = 1e-3 + 0.01j * FREQUENCY / 1e6
+    loop = pm.cmfb_loop(*cmfb_runs(forward, ratio))
+    assert np.allclose(loop, forward / (1 + ratio), rtol=1e-9)
+
+
 # COMMON MODE
 def common_mode_runs(gain, impedance, sense, gate):
     """Closed-loop solutions of o = G s + Z ix, ix = Ys (s - o) + j, i = Ys (s - o) + Yg s."""
     runs = []
-    for current_in_sense, current_in_outputs in ((pm.SENSE_A, 0.0), (0.0, pm.OUTPUT_CM_A)):
+    for current_in_sense, current_in_outputs in ((pm.INJECTION["cms"][1], 0.0), (0.0, pm.INJECTION["cmo"][1])):
         node_s, node_o = [], []
         for g, z, ys, yg in zip(gain, impedance, sense, gate):
             matrix = np.array([[ys + yg, -ys], [-g - z * ys, 1 + z * ys]])
             s, o = np.linalg.solve(matrix, [current_in_sense, z * current_in_outputs])
             node_s.append(s)
             node_o.append(o)
-        runs.append({"sc": np.array(node_s), "oc": np.array(node_o)})
+        runs.append({"sc": np.array(node_s), "oc": np.array(node_o),
+                     "sj": np.full(FREQUENCY.size, current_in_sense), "cj": np.full(FREQUENCY.size, current_in_outputs)})
     return runs
 
 
@@ -91,6 +118,17 @@ def test_margin_is_the_worse_of_two_falls_through_0_db():
     assert degrees < first - 10
 
 
+def test_margin_is_the_distance_to_the_nearer_of_plus_and_minus_180():
+    # a loop that leads by 20 deg where it falls through 0 dB is 160 deg from -1, not 200
+    falling = 10 / (1 + 1j * FREQUENCY / 100)
+    leading = np.abs(falling) * np.exp(1j * math.radians(20))
+    assert pm.margin(FREQUENCY, leading)[0] == pytest.approx(160, abs=0.01)
+    # and one that lags by 200 deg there has a margin of -20 deg
+    s = 1j * FREQUENCY
+    lagging = 1e3 / ((1 + s / 10) * (1 + s / 1e3) * (1 + s / 2e3))
+    assert pm.margin(FREQUENCY, lagging)[0] < 0
+
+
 def test_positive_feedback_at_low_frequency_has_no_margin():
     with pytest.raises(pm.LoopError, match="positive feedback"):
         pm.margin(FREQUENCY, -two_pole(1e3, 10, 1e5))
@@ -111,33 +149,40 @@ def test_bandwidth_of_a_one_pole_gain():
 # FILES
 def write_run(path, stage_signals):
     names = [f"{name}{stage}_{part}" for stage in (1, 2) for name in SIGNAL_NAMES for part in ("re", "im")]
-    rows = []
-    for index, frequency in enumerate(FREQUENCY):
-        values = []
-        for stage in (1, 2):
-            for name in SIGNAL_NAMES:
-                value = stage_signals[stage][name][index]
-                values += [value.real, value.imag]
-        rows.append(" ".join(f"{x:.12e}" for x in [frequency] + values))
-    path.write_text(" ".join(["frequency"] + names) + "\n" + "\n".join(rows) + "\n")
+    columns = [FREQUENCY]
+    for stage in (1, 2):
+        for name in SIGNAL_NAMES:
+            value = np.broadcast_to(stage_signals[stage][name], FREQUENCY.shape)
+            columns += [value.real, value.imag]
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e", header=" ".join(["frequency"] + names), comments="")
 
 
-def write_bench(folder, ota1_gain):
+CMFB_GAIN = 30     # vcp-break loop of the bench's files: two poles, 1 kHz and 5 MHz
+
+
+def write_bench(folder, ota1_gain, sense_sign=1, share=0.0):
     """The deck's files of every configuration for loops of known margins; ota1_gain maps the
-    configuration to OTA1's gain (stage 1 runs normally in the normal and stage1 ones)."""
+    configuration to OTA1's gain (stage 1 runs normally in the normal and stage1 ones). Each run
+    carries its own injection alone. sense_sign = -1 makes the sense-node loops positive feedback,
+    share is the reference node's share of the output common mode in the cmo runs."""
     forward = {"ota2": two_pole(1e3, 10, 2e6)}
-    cm = common_mode_runs(-two_pole(300, 1e3, 5e6), 1 / (1e-6 + 2j * math.pi * FREQUENCY * 2e-12),
+    cm = common_mode_runs(-sense_sign * two_pole(300, 1e3, 5e6), 1 / (1e-6 + 2j * math.pi * FREQUENCY * 2e-12),
                           1 / 50e6 + 2j * math.pi * FREQUENCY * 0.4e-12, 2j * math.pi * FREQUENCY * 20e-15)
+    cm[1]["rf"] = share * cm[1]["oc"]
+    cmfb = cmfb_runs(two_pole(CMFB_GAIN, 1e3, 5e6), 1e-3 * np.ones(FREQUENCY.size))
     ones = np.ones(FREQUENCY.size, complex)
     for mode, band in pm.CONFIGURATIONS:
         dm = {1: differential_runs(two_pole(ota1_gain[mode], 10, 1e6), 0.1 * ones),
               2: differential_runs(forward["ota2"], 0.1 * ones)}
-        for number in range(1, 5):
+        for number in range(1, 13):
             signals = {}
             for stage in (1, 2):
-                kind = {value: key for key, value in pm.RUNS[stage].items()}[number]
-                run = {"dmv": dm[stage][0], "dmi": dm[stage][1], "cms": cm[0], "cmo": cm[1]}[kind]
+                kind = pm.KINDS[(number - 1) % len(pm.KINDS)]
+                run = {"dmv": dm[stage][0], "dmi": dm[stage][1], "cms": cm[0], "cmo": cm[1],
+                       "cpv": cmfb[0], "cpi": cmfb[1]}[kind]
                 signals[stage] = {name: run.get(name, ones) for name in SIGNAL_NAMES}
+                for own, (name, amplitude) in pm.INJECTION.items():
+                    signals[stage][name] = (amplitude if pm.RUNS[stage][own] == number else 0) * ones
             write_run(folder / f"pm_{mode}_{band}_{number}.txt", signals)
 
 
@@ -151,6 +196,53 @@ def test_ota1_row_is_the_worse_mode_in_both_orders(tmp_path, gains):
     assert float(found["ota1_deg"]) == pytest.approx(worse, abs=0.5)
     assert not unstable
     assert {"ota1_deg", "ota2_hi_deg", "ota2_lo_deg", "cm1_deg", "cm2_deg", "ota1_a0_db", "ota1_gbw_mhz"} <= set(found)
+    # the cm rows are the worse of the vcp break and the sense-node break
+    sense = pm.margin(FREQUENCY, pm.common_mode_loop(*common_mode_runs(
+        -two_pole(300, 1e3, 5e6), 1 / (1e-6 + 2j * math.pi * FREQUENCY * 2e-12),
+        1 / 50e6 + 2j * math.pi * FREQUENCY * 0.4e-12, 2j * math.pi * FREQUENCY * 20e-15)))[0]
+    vcp = two_pole_margin(CMFB_GAIN / (1 + 1e-3), 1e3, 5e6)[0]
+    assert float(found["cm1_deg"]) == pytest.approx(min(sense, vcp), abs=0.5)
+    assert float(found["cm2_hi_normal_deg"]) == pytest.approx(vcp, abs=0.5)
+
+
+def test_sense_node_break_counts_unless_the_reference_follows_the_outputs(tmp_path):
+    # a positive sense-node loop fails the cm rows while the reference stays put...
+    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3}, sense_sign=-1)
+    lines, unstable = pm.figures(tmp_path)
+    found = dict(line.split(" = ") for line in lines)
+    assert not {"cm1_deg", "cm2_deg"} & set(found)
+    assert any("cm1_sense_hi_normal: positive feedback" in text for text in unstable)
+    # ...but is no margin, and leaves the vcp break's figure, where the reference follows them
+    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3}, sense_sign=-1, share=0.5)
+    lines, unstable = pm.figures(tmp_path)
+    found = dict(line.split(" = ") for line in lines)
+    assert float(found["cm1_deg"]) == pytest.approx(two_pole_margin(CMFB_GAIN / (1 + 1e-3), 1e3, 5e6)[0], abs=0.5)
+    assert float(found["cm1_hi_settle_reference_share"]) == pytest.approx(0.5)
+    assert any("not counted" in text for text in unstable)
+
+
+def test_second_injection_in_a_run_fails(tmp_path):
+    # stage 2's voltage run with 1 A in OTA1's sense node as well, as the four-run deck drove it
+    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
+    number = pm.RUNS[2]["dmv"]
+    path = tmp_path / f"pm_stage1_hi_{number}.txt"
+    frequency, signals = pm.read_ac(path)
+    stages = {stage: {name: signals[f"{name}{stage}"] for name in SIGNAL_NAMES} for stage in (1, 2)}
+    stages[1]["sj"] = np.ones(FREQUENCY.size, complex)
+    write_run(path, stages)
+    with pytest.raises(pm.LoopError, match="another injection is not zero: sj1"):
+        pm.figures(tmp_path)
+
+
+def test_run_without_its_own_injection_fails(tmp_path):
+    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
+    path = tmp_path / "pm_settle_lo_5.txt"
+    frequency, signals = pm.read_ac(path)
+    stages = {stage: {name: signals[f"{name}{stage}"] for name in SIGNAL_NAMES} for stage in (1, 2)}
+    stages[1]["pv"] = 0.5 * stages[1]["pv"]
+    write_run(path, stages)
+    with pytest.raises(pm.LoopError, match="its own injection is off: pv1"):
+        pm.figures(tmp_path)
 
 
 def test_stage1_normal_loop_comes_from_the_stage1_configuration(tmp_path):
@@ -172,8 +264,8 @@ def test_failed_configuration_leaves_its_rows_without_figures(tmp_path):
 
 def test_missing_run_names_the_file(tmp_path):
     write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
-    (tmp_path / "pm_settle_lo_3.txt").unlink()
-    with pytest.raises(pm.LoopError, match="pm_settle_lo_3.txt"):
+    (tmp_path / "pm_settle_lo_9.txt").unlink()
+    with pytest.raises(pm.LoopError, match="pm_settle_lo_9.txt"):
         pm.figures(tmp_path)
 
 
@@ -196,6 +288,14 @@ def test_operating_point_reads_the_last_printed_values():
     values = pm.operating_point(text)
     assert values["op_in1_mv"] == pytest.approx(-0.65)
     assert values["drift_in2_mv"] == pytest.approx(1.0)
+
+
+def test_gates_moved_in_both_otas():
+    assert pm.gates_moved("gates_moved_1 = 2\ngates_moved_2 = 2\n") == {"gates_moved_1": 2, "gates_moved_2": 2}
+    with pytest.raises(pm.LoopError, match="OTA2"):
+        pm.gates_moved("gates_moved_1 = 2\ngates_moved_2 = 0\n")
+    with pytest.raises(pm.LoopError, match="gates_moved_1"):
+        pm.gates_moved("gates_moved_2 = 2\n")
 
 
 def test_operating_point_missing_or_garbled_fails():
