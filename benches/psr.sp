@@ -18,8 +18,7 @@ vsup vramp 0 pwl(0 0 1u {vdd})
 vtone vbat vramp sin(0 10m {fsup})
 rsup vbat vdd 1
 vss vss 0 0
-vclk clks 0 pulse(0 {vdd} 5u 5n 5n {0.5/fchop-5n} {1/fchop})
-rclk clks clk 50
+.include benches/clock.spice
 vpd pds 0 pwl(0 {vdd} 2u {vdd} 2.005u 0)
 rpd pds pd 50
 vrange ranges 0 {vdd}

@@ -21,8 +21,7 @@ rsup vsrc vdd 1
 vss vss 0 0
 vpd pds 0 pwl(0 {vdd*pdhigh} {tpd} {vdd*pdhigh} {tpd+5n} 0)
 rpd pds pd 50
-vclk clks 0 pulse(0 {vdd} 5u 5n 5n {0.5/fchop-5n} {1/fchop})
-rclk clks clk 50
+.include benches/clock.spice
 vrange ranges 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 rrange ranges range_hi 50
 vhold holds 0 0
