@@ -327,6 +327,31 @@ normal-mode loops are now measured with stage 2 held in settle mode (a state of 
 sequence, between the falls of settle1 and settle2); stage 2's normal-mode loops in the low
 range have no figure.
 
+Modes bench stopped at fast
+---------------------------
+
+The modes bench stopped at fast on the extracted core at 545 us with 'timestep too small; cause
+unrecorded'. Cause: ngspice's PULSE source sets its next breakpoint from floor((t - td)/per),
+which rounds down at some rising edges (545 us, 625 us, 1.085 ms at 50 kHz), so it lost the
+breakpoint at the end of the rise and the step after the edge was 20 ns instead of 0.5 ns,
+across the whole edge. That step's Newton iterate ran away (vdd at 260 V, 1 Ohm from its
+source), PSP took the log of a negative number in a range switch of fb2 (found by stopping
+ngspice at the first invalid floating-point operation under a debugger), and the NaN stayed in
+the solution that every shorter retry starts from. A PULSE into 50 Ohm and 1 pF alone took a
+first step of 1.5 ns at 545 us and 625 us and 0.5 ns at every other edge. Fix: the bench clock
+is a repeating PWL (benches/clock.spice) that repeats from the middle of a low phase, so every
+edge keeps both its breakpoints; modes, tone, psr and startup include it. At tt the modes
+figures moved by 0.0004 dB; at fast the bench now runs through (function 0.41 dB).
+
+Noise estimate at slow
+----------------------
+
+The noise bench's op falls back at slow (the whole channel in normal mode). Split by
+configuration on the same deck at slow: with stage 2 held in settle mode the op converges
+(stage 1 gain 122 at 50 kHz, electrode term 18.1 nV/rtHz), but the stage-2 term needs stage 2 in
+normal mode, and with stage 1 held in settle mode instead the op still fell back. The row has no
+figure at slow; the split is not built into the bench.
+
 Settle sequence after a long power-down
 ---------------------------------------
 
