@@ -327,6 +327,22 @@ normal-mode loops are now measured with stage 2 held in settle mode (a state of 
 sequence, between the falls of settle1 and settle2); stage 2's normal-mode loops in the low
 range have no figure.
 
+Loop gains of -1 in the pm bench
+--------------------------------
+
+Once stage 1's normal loops could be taken with stage 2 in settle mode, the pm bench printed
+loops no real amplifier has: |T| = 0 dB at 180 deg flat over decades (stage 2 normal hi at
+slow from 1 Hz to 1 MHz), and 'margins' of 0.2 deg or above 180 deg. Cause: each ac run drove
+two injections at once, one stage's differential injection and the other stage's common-mode
+current (1 A into its sense node). The common-mode response, about a million times the 1 V
+differential injection, reached the other break as a differential signal through the extracted
+core's asymmetry and the load, on both sides of the series source alike, so vx = vo, Tv = -1 and
+T = -1 at every frequency. Fix: one injection per ac run, each record checked to carry its own
+injection at its amplitude and every other one below a millionth of it. Checked at tt against a
+loop broken by L/C pairs and its two-port: OTA1's loop 113.37 deg at 357 kHz both ways, OTA2's
+79.72 deg at 4.50 MHz both ways. The margin is now the distance of the phase to the nearer of
++/-180 deg at the crossing, so that a loop that leads is not read as more than 180 deg.
+
 Modes bench stopped at fast
 ---------------------------
 
