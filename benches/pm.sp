@@ -42,8 +42,15 @@ vcm cm 0 dc {vdd/2} pwl(0 0 {tramp} {vdd/2})
 xelp cm inp electrode
 xeln cm inn electrode
 
-* STAGE 1, LOOP BROKEN AT THE CORE'S OUTPUT PINS
-* va: ammeters on the OTA side; ii: shunt current injection; vi: series voltage injection
+* STAGE 1, DIFFERENTIAL LOOP BROKEN AT THE CORE'S OUTPUT PINS, COMMON-MODE LOOP AT THE DRAINS
+* va: ammeters on the OTA side; ii: shunt current injection; vi: series voltage injection.
+* The common-mode sense network (RS, CS) and the start-up pull-downs sit on the output node inside
+* the OTA, so that a break at the pins leaves the CMFB loop closed. Every common-mode loop does
+* end at a drain on that node (output PMOS, second-stage NMOS, bleed NMOS, start-up pull-down),
+* and every one leaves the node through something that is no drain (sense network, Miller
+* network, pins, and through fb1 the input and vcm1): once settled, the deck moves every MOS
+* terminal on a1p or a1n to a1pd or a1nd, the drivers' side of a second break. vb: ammeters on
+* the drivers' side; id: shunt current injection; vd: series voltage injection.
 xcore vdd vss inp inn ph1 ph1b ph2 ph2b chp chn g1p g1n a1p a1n ib1 vcm1 core
 va1p a1p x1p 0
 va1n a1n x1n 0
@@ -51,21 +58,19 @@ ii1p 0 x1p dc 0 ac 0
 ii1n 0 x1n dc 0 ac 0
 vi1p o1p x1p dc 0 ac 0
 vi1n o1n x1n dc 0 ac 0
+vb1p a1pd y1p 0
+vb1n a1nd y1n 0
+id1p 0 y1p dc 0 ac 0
+id1n 0 y1n dc 0 ac 0
+vd1p a1p y1p dc 0 ac 0
+vd1n a1n y1n dc 0 ac 0
 xfb1 chp chn g1p g1n o1p o1n settle1 vpr1 vprn vdd vss vcm1 fb1
-* OTA1's common-mode feedback: a current into its sense node vcms through the ammeter vs1, and a
-* break at the gates of its output PMOS (node vcp): the deck moves those gates to vcpg in the
-* settled netlist, vp1 joins the two and injects in series, ip1 (ammeter vq1) in shunt
-is1 0 s1 dc 0 ac 0
-vs1 s1 xcore.vcms 0
-vp1 xcore.vcpg xcore.vcp dc 0 ac 0
-ip1 0 q1 dc 0 ac 0
-vq1 q1 xcore.vcp 0
 
 * LOAD OF STAGE 1
 xdemod vdd vss o1p o1n dp dn ph1 ph1b ph2 ph2b chop_out
 xlpf dp dn lp ln vss lpf
 
-* STAGE 2, LOOP BROKEN AT THE OTA'S OUTPUT PINS
+* STAGE 2, BROKEN AS STAGE 1
 xfb2 lp ln g2p g2n o2p o2n settle2 rng vdd vss vpr1 vprn vcm2 fb2
 xota2 vdd vss g2p g2n a2p a2n ib2 vcm2 ota2
 va2p a2p x2p 0
@@ -74,11 +79,12 @@ ii2p 0 x2p dc 0 ac 0
 ii2n 0 x2n dc 0 ac 0
 vi2p o2p x2p dc 0 ac 0
 vi2n o2n x2n dc 0 ac 0
-is2 0 s2 dc 0 ac 0
-vs2 s2 xota2.vcms 0
-vp2 xota2.vcpg xota2.vcp dc 0 ac 0
-ip2 0 q2 dc 0 ac 0
-vq2 q2 xota2.vcp 0
+vb2p a2pd y2p 0
+vb2n a2nd y2n 0
+id2p 0 y2p dc 0 ac 0
+id2n 0 y2n dc 0 ac 0
+vd2p a2p y2p dc 0 ac 0
+vd2n a2n y2n dc 0 ac 0
 cl2p o2p vss 2p
 cl2n o2n vss 2p
 
@@ -104,14 +110,8 @@ set tran_in2 = "$&tran_in2"
 set celsius = "$&celsius"
 listing r > expanded.sp
 wrnodev settled.ic
-* The gates of each OTA's output PMOS (gate on vcp, and neither drain nor source, so not the
-* diode) move to vcpg, behind vp1 and vp2, and vcpg starts where vcp settled; the log states how
-* many gates moved in each OTA, which gemline.pm checks.
-shell 'grep -v -F -x .end expanded.sp | sed -e "/^n[.][^ ]* [^ ]* \([a-z0-9_]*[.]vcp\) \1 /b" -e "/^n[.][^ ]* \([a-z0-9_]*[.]vcp\) \1 /b" -e "s/^\(n[.]\(xcore\|xota2\)[.][^ ]* [^ ]*\) \([a-z0-9_]*[.]vcp\) /\1 \3g /" > settled.sp'
-shell 'grep -c "^n[.]xcore[.][^ ]* [^ ]* xcore[.]vcpg " settled.sp | sed -e "s/^/gates_moved_1 = /"'
-shell 'grep -c "^n[.]xota2[.][^ ]* [^ ]* xota2[.]vcpg " settled.sp | sed -e "s/^/gates_moved_2 = /"'
+shell 'grep -v -F -x .end expanded.sp > settled.sp'
 shell 'sed -e s/^.ic/.nodeset/ settled.ic >> settled.sp'
-shell 'sed -n -e "s/^[.]ic v(\(xcore\|xota2\)[.]vcp) =/.nodeset v(\1.vcpg) =/p" settled.ic >> settled.sp'
 echo .option copynodesets >> settled.sp
 echo .temp $celsius >> settled.sp
 echo .end >> settled.sp
@@ -128,22 +128,40 @@ let drift_in1_mv = 1000*(in1 - $tran_in1)
 let drift_in2_mv = 1000*(in2 - $tran_in2)
 print op_in1_mv op_in2_mv op_cm1_mv op_cm2_mv drift_in1_mv drift_in2_mv
 
+* COMMON-MODE BREAK AT THE DRAINS
+* Every MOS drain or source of either OTA on an output node moves to the drivers' side (a1pd ...),
+* behind vb and vd; drains.txt states how many moved on each output, which gemline.pm checks. The
+* nodesets of the broken netlist are this operating point (the drivers' side a1pd ... at its
+* output's voltage already), so that each ac run's operating point starts from its solution.
+wrnodev solved.ic
+shell 'grep -v -F -x .end expanded.sp | sed -e "/^n[.]\(xcore\|xota2\)[.][^ ]*_[np]mos /s/^\([^ ]*\) \(a[12][pn]\) /\1 \2d /" -e "/^n[.]\(xcore\|xota2\)[.][^ ]*_[np]mos /s/^\([^ ]* [^ ]* [^ ]*\) \(a[12][pn]\) /\1 \2d /" > broken.sp'
+shell 'grep -c -e "^n[.][^ ]*_[np]mos a1pd " -e "^n[.][^ ]*_[np]mos [^ ]* [^ ]* a1pd " broken.sp | sed -e "s/^/drains_moved_a1p = /" > drains.txt'
+shell 'grep -c -e "^n[.][^ ]*_[np]mos a1nd " -e "^n[.][^ ]*_[np]mos [^ ]* [^ ]* a1nd " broken.sp | sed -e "s/^/drains_moved_a1n = /" >> drains.txt'
+shell 'grep -c -e "^n[.][^ ]*_[np]mos a2pd " -e "^n[.][^ ]*_[np]mos [^ ]* [^ ]* a2pd " broken.sp | sed -e "s/^/drains_moved_a2p = /" >> drains.txt'
+shell 'grep -c -e "^n[.][^ ]*_[np]mos a2nd " -e "^n[.][^ ]*_[np]mos [^ ]* [^ ]* a2nd " broken.sp | sed -e "s/^/drains_moved_a2n = /" >> drains.txt'
+shell 'sed -e s/^.ic/.nodeset/ solved.ic >> broken.sp'
+echo .option copynodesets >> broken.sp
+echo .temp $celsius >> broken.sp
+echo .end >> broken.sp
+remcirc
+source broken.sp
+
 * AC INJECTIONS
 * One ac run per injection, and no other injection in that run: an injection into one stage
-* reaches the other through the load and the layout's asymmetry, and 1 A into a sense node
-* swamps a 1 V differential injection there. Each stage has six: dmv and dmi are Middlebrook's
-* voltage and current injections at the OTA outputs, cms a current into the common-mode sense
-* node, cmo a common-mode current into the outputs, cpv and cpi Middlebrook's injections at the
-* gates of the output PMOS. Runs 1 to 6 are stage 1's in that order, 7 to 12 stage 2's. Each
-* record holds every injection as measured (dv, dj, cj, sj, pv, pj), so that gemline.pm can
-* check that its run made its own injection alone.
-foreach run 1 2 3 4 5 6 7 8 9 10 11 12
-  foreach source vi1p vi1n ii1p ii1n is1 vp1 ip1 vi2p vi2n ii2p ii2n is2 vp2 ip2
+* reaches the other through the load and the layout's asymmetry, and a common-mode injection
+* reaches the differential break as a differential signal. Each stage has four: dmv and dmi are
+* Middlebrook's voltage and current injections in antiphase at the pins (0.5 V or 0.5 A on each
+* side), cmv and cmi the same in phase at the drains (1 V on each side, 0.5 A into each). Runs 1
+* to 4 are stage 1's in that order, 5 to 8 stage 2's. Each record holds every injection as
+* measured (dv, dj at the pins, cv, cj at the drains), so that gemline.pm can check that its run
+* made its own injection alone.
+foreach run 1 2 3 4 5 6 7 8
+  foreach source vi1p vi1n ii1p ii1n vd1p vd1n id1p id1n vi2p vi2n ii2p ii2n vd2p vd2n id2p id2n
     alter $source acmag = 0
     alter $source acphase = 0
   end
-  let which = 1 + floor(($run - 1)/6)
-  let kind = $run - 6*(which - 1)
+  let which = 1 + floor(($run - 1)/4)
+  let kind = $run - 4*(which - 1)
   set s = "$&which"
   if kind = 1
     alter vi{$s}p acmag = 0.5
@@ -156,46 +174,36 @@ foreach run 1 2 3 4 5 6 7 8 9 10 11 12
     alter ii{$s}n acphase = 180
   end
   if kind = 3
-    alter is{$s} acmag = 1
+    alter vd{$s}p acmag = 1
+    alter vd{$s}n acmag = 1
   end
   if kind = 4
-    alter ii{$s}p acmag = 1
-    alter ii{$s}n acmag = 1
-  end
-  if kind = 5
-    alter vp{$s} acmag = 1
-  end
-  if kind = 6
-    alter ip{$s} acmag = 1
+    alter id{$s}p acmag = 0.5
+    alter id{$s}n acmag = 0.5
   end
   ac dec 20 1 10g
-  let po1 = v(xcore.vcpg)
-  let po2 = v(xota2.vcpg)
   foreach stage 1 2
     let vx{$stage} = v(x{$stage}p) - v(x{$stage}n)
     let vo{$stage} = v(o{$stage}p) - v(o{$stage}n)
     let vg{$stage} = v(g{$stage}p) - v(g{$stage}n)
     let ia{$stage} = i(va{$stage}p) - i(va{$stage}n)
     let ii{$stage} = i(vi{$stage}p) - i(vi{$stage}n)
-    let oc{$stage} = (v(x{$stage}p) + v(x{$stage}n))/2
-    let sc{$stage} = v(s{$stage})
-    let px{$stage} = v(q{$stage})
-    let pi{$stage} = i(vp{$stage})
-    let rf{$stage} = v(vcm{$stage})
+    let xc{$stage} = (v(y{$stage}p) + v(y{$stage}n))/2
+    let oc{$stage} = (v(a{$stage}p) + v(a{$stage}n))/2
+    let ac{$stage} = i(vb{$stage}p) + i(vb{$stage}n)
+    let ic{$stage} = i(vd{$stage}p) + i(vd{$stage}n)
     let dv{$stage} = vo{$stage} - vx{$stage}
+    let cv{$stage} = oc{$stage} - xc{$stage}
     let jp = -(i(va{$stage}p) + i(vi{$stage}p))
     let jn = -(i(va{$stage}n) + i(vi{$stage}n))
     let dj{$stage} = jp - jn
-    let cj{$stage} = jp + jn
-    let sj{$stage} = i(vs{$stage})
-    let pv{$stage} = po{$stage} - px{$stage}
-    let pj{$stage} = i(vq{$stage})
+    let cj{$stage} = -(ac{$stage} + ic{$stage})
   end
-  foreach name vx1 vo1 vg1 ia1 ii1 oc1 sc1 px1 po1 pi1 rf1 dv1 dj1 cj1 sj1 pv1 pj1 vx2 vo2 vg2 ia2 ii2 oc2 sc2 px2 po2 pi2 rf2 dv2 dj2 cj2 sj2 pv2 pj2
+  foreach name vx1 vo1 vg1 ia1 ii1 xc1 oc1 ac1 ic1 dv1 dj1 cv1 cj1 vx2 vo2 vg2 ia2 ii2 xc2 oc2 ac2 ic2 dv2 dj2 cv2 cj2
     let {$name}_re = real({$name})
     let {$name}_im = imag({$name})
   end
-  wrdata pm_{$run}.txt vx1_re vx1_im vo1_re vo1_im vg1_re vg1_im ia1_re ia1_im ii1_re ii1_im oc1_re oc1_im sc1_re sc1_im px1_re px1_im po1_re po1_im pi1_re pi1_im rf1_re rf1_im dv1_re dv1_im dj1_re dj1_im cj1_re cj1_im sj1_re sj1_im pv1_re pv1_im pj1_re pj1_im vx2_re vx2_im vo2_re vo2_im vg2_re vg2_im ia2_re ia2_im ii2_re ii2_im oc2_re oc2_im sc2_re sc2_im px2_re px2_im po2_re po2_im pi2_re pi2_im rf2_re rf2_im dv2_re dv2_im dj2_re dj2_im cj2_re cj2_im sj2_re sj2_im pv2_re pv2_im pj2_re pj2_im
+  wrdata pm_{$run}.txt vx1_re vx1_im vo1_re vo1_im vg1_re vg1_im ia1_re ia1_im ii1_re ii1_im xc1_re xc1_im oc1_re oc1_im ac1_re ac1_im ic1_re ic1_im dv1_re dv1_im dj1_re dj1_im cv1_re cv1_im cj1_re cj1_im vx2_re vx2_im vo2_re vo2_im vg2_re vg2_im ia2_re ia2_im ii2_re ii2_im xc2_re xc2_im oc2_re oc2_im ac2_re ac2_im ic2_re ic2_im dv2_re dv2_im dj2_re dj2_im cv2_re cv2_im cj2_re cj2_im
 end
 rusage all
 .endc

@@ -35,26 +35,22 @@ SOURCE = {1: {"normal": "stage1", "settle": "settle"}, 2: {"normal": "normal", "
 # operating-point figures that the deck prints for its configuration
 OPERATING = ("op_in1_mv", "op_in2_mv", "op_cm1_mv", "op_cm2_mv", "drift_in1_mv", "drift_in2_mv")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-# the deck's runs, one injection each: Middlebrook's voltage and current injections at the OTA
-# outputs (dmv, dmi), a current into the common-mode sense node (cms), a common-mode current into
-# the outputs (cmo), Middlebrook's injections at the gates of the output PMOS (cpv, cpi); stage 1's
-# are runs 1 to 6, stage 2's runs 7 to 12
-KINDS = ("dmv", "dmi", "cms", "cmo", "cpv", "cpi")
-RUNS = {stage: {kind: 6 * (stage - 1) + index + 1 for index, kind in enumerate(KINDS)} for stage in (1, 2)}
+# the deck's runs, one injection each: Middlebrook's voltage and current injections in antiphase
+# at the OTA's output pins (dmv, dmi), and in phase between the drains on its output nodes and the
+# rest of those nodes (cmv, cmi); stage 1's are runs 1 to 4, stage 2's runs 5 to 8
+KINDS = ("dmv", "dmi", "cmv", "cmi")
+RUNS = {stage: {kind: len(KINDS) * (stage - 1) + index + 1 for index, kind in enumerate(KINDS)} for stage in (1, 2)}
 # each injection as the deck measures it in every run, and its amplitude in its own run: the
-# differential voltage and current at the outputs (1 V, 1 A), the current into the sense node
-# (1 A), the common-mode current into the outputs (1 A into each), the voltage and current at vcp
-INJECTION = {"dmv": ("dv", 1.0), "dmi": ("dj", 1.0), "cms": ("sj", 1.0), "cmo": ("cj", 2.0),
-             "cpv": ("pv", 1.0), "cpi": ("pj", 1.0)}
+# differential voltage and current at the pins (1 V, 1 A), the common-mode voltage at the drains
+# (the mean, 1 V on each side) and current (the sum, 0.5 A into each side)
+INJECTION = {"dmv": ("dv", 1.0), "dmi": ("dj", 1.0), "cmv": ("cv", 1.0), "cmi": ("cj", 1.0)}
 # an injection other than the run's own must be zero to this share of the amplitude: the swamped
 # loops of an earlier deck, which drove two injections per run, came from such a second one
 STRAY = 1e-6
-SIGNALS = ("vx", "vo", "vg", "ia", "ii", "oc", "sc", "px", "po", "pi", "rf") + tuple(name for name, _ in INJECTION.values())
-# the sense-node break leaves the CMFB amplifier's reference input closed through the rest of the
-# circuit; where that reference follows the outputs' common mode (OTA1 in settle mode returns its
-# outputs to vcm1 through fb1), the circuit so broken holds a positive loop and the sense-node
-# reading is no margin. Share of the output common mode at the reference above which it is not one.
-REFERENCE_SHARE = 0.01
+# differential voltages and currents at the pins (vx, vo, ia, ii) and the input (vg); at the
+# drains, common-mode voltages of the drivers' side and the rest of the node (xc, oc, the means)
+# and the currents that each side sends into the break (ac, ic, the sums)
+SIGNALS = ("vx", "vo", "vg", "ia", "ii", "xc", "oc", "ac", "ic") + tuple(name for name, _ in INJECTION.values())
 
 
 class LoopError(Exception):
@@ -94,55 +90,33 @@ def read_ac(path):
 
 
 def middlebrook(tv, ti):
-    """Loop gain from the voltage and current injection ratios at one break."""
-    return (tv * ti - 1) / (tv + ti + 2)
+    """Loop gain from the voltage and current injection ratios at one break; LoopError where a
+    ratio or the loop gain is not finite (a run that measured nothing at the break)."""
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        loop = (tv * ti - 1) / (tv + ti + 2)
+    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti)) and np.all(np.isfinite(loop))):
+        raise LoopError("an injection ratio or the loop gain is not finite (a zero at the break?)")
+    return loop
 
 
 def differential_loop(voltage_run, current_run):
     """Tv = -vx/vo with the series voltage injected, Ti = ia/ii with the shunt current injected."""
-    tv = -voltage_run["vx"] / voltage_run["vo"]
-    ti = current_run["ia"] / current_run["ii"]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        tv = -voltage_run["vx"] / voltage_run["vo"]
+        ti = current_run["ia"] / current_run["ii"]
     return middlebrook(tv, ti)
 
 
-def common_mode_loop(sense_run, output_run):
-    """Loop gain of the common-mode feedback, broken at the gate of its error amplifier.
-
-    The sense node s joins the sense network (admittance Ys to the output common mode o) and the
-    gate (Yg to ground). With a current i into s, and a common-mode current j into the outputs,
-    the rest of the circuit obeys o = G s + Z ix, where ix is the current that enters the outputs
-    from the sense network. The second run gives rho = Ys/(Ys + Yg) = s/o, the first gives Ys,
-    and the two solve for G and Z. Broken at the gate and loaded there by Yg, the loop returns
-    T = -rho G / (1 + Z Ys (1 - rho)).
-    """
-    s_a, o_a = sense_run["sc"], sense_run["oc"]
-    s_b, o_b = output_run["sc"], output_run["oc"]
-    rho = s_b / o_b
-    ys = sense_run["sj"] / (s_a / rho - o_a)
-    # [s_a, Ys (s_a - o_a); s_b, Ys (s_b - o_b) + j] [G; Z] = [o_a; o_b]
-    a11, a12 = s_a, ys * (s_a - o_a)
-    a21, a22 = s_b, ys * (s_b - o_b) + output_run["cj"]
-    determinant = a11 * a22 - a12 * a21
-    if np.any(determinant == 0):
-        raise LoopError("the common-mode runs do not determine the loop (singular)")
-    gain = (o_a * a22 - a12 * o_b) / determinant
-    impedance = (a11 * o_b - a21 * o_a) / determinant
-    return -rho * gain / (1 + impedance * ys * (1 - rho))
-
-
-def cmfb_loop(voltage_run, current_run):
-    """Loop gain of the common-mode feedback broken at the gates of the output PMOS (vcp): Tv =
-    -px/po with the series voltage injected, Ti = -(pj + pi)/pi with the current pj injected
-    (the current that the CMFB amplifier's side returns over the current from the gates' side)."""
-    tv = -voltage_run["px"] / voltage_run["po"]
-    ti = -(current_run["pj"] + current_run["pi"]) / current_run["pi"]
+def common_mode_loop(voltage_run, current_run):
+    """The same for the common mode at the drains on the output nodes, the sources driven in phase:
+    Tv = -xc/oc from the mean voltages, Ti = ac/ic from the summed currents. Every common-mode
+    loop of the OTA (CMFB, start-up pull-downs, the outer loops through its feedback network) ends
+    at one of those drains and leaves the node through something else, so that none is left
+    closed; the pins would leave the CMFB loop closed."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        tv = -voltage_run["xc"] / voltage_run["oc"]
+        ti = current_run["ac"] / current_run["ic"]
     return middlebrook(tv, ti)
-
-
-def reference_share(output_run):
-    """|v(reference)/v(output common mode)| at the first frequency, with a common-mode current
-    into the outputs."""
-    return float(abs(output_run["rf"][0] / output_run["oc"][0]))
 
 
 def check_injections(path, number, runs):
@@ -218,10 +192,10 @@ def bandwidth(frequency, gain):
 
 
 def _read_configuration(folder, configuration, band):
-    """The four runs of one configuration, by stage: {(number, stage): signals}; LoopError if a
+    """The eight runs of one configuration, by stage: {(number, stage): signals}; LoopError if a
     file is missing or garbled."""
     runs, frequency = {}, None
-    for number in range(1, 6 * len(RUNS) + 1):
+    for number in range(1, len(KINDS) * len(RUNS) + 1):
         path = folder / f"pm_{configuration}_{band}_{number}.txt"
         if not path.is_file():
             raise LoopError(f"{path}: missing (the deck did not write it)")
@@ -256,13 +230,20 @@ def figures(folder, failed=()):
             raise LoopError(f"pm_{configuration}_{band}: another frequency sweep than the other runs")
 
     def loops(stage, configuration, band):
+        """The runs of one stage in one configuration, and the margin of each of its loops or the
+        LoopError that leaves it without one."""
         run = {kind: records[configuration, band][number, stage] for kind, number in RUNS[stage].items()}
-        return run, {f"ota{stage}": differential_loop(run["dmv"], run["dmi"]),
-                     f"cm{stage}": cmfb_loop(run["cpv"], run["cpi"]),
-                     f"cm{stage}_sense": common_mode_loop(run["cms"], run["cmo"])}
+        found = {}
+        for loop, (formula, voltage, current) in {f"ota{stage}": (differential_loop, "dmv", "dmi"),
+                                                  f"cm{stage}": (common_mode_loop, "cmv", "cmi")}.items():
+            try:
+                found[loop] = margin(frequency, formula(run[voltage], run[current]))
+            except LoopError as error:
+                found[loop] = error
+        return run, found
 
-    values, unstable, shares = {}, [], {}
-    # the rows' members: every OTA and vcp-break loop, and the sense-node break where it is a margin
+    values, unstable = {}, []
+    # the rows' members: every differential and common-mode loop of each stage, mode and range
     members = {"ota1": [], "ota2_hi": [], "ota2_lo": [], "cm1": [], "cm2": []}
     for stage in (1, 2):
         for mode in MODES:
@@ -271,31 +252,24 @@ def figures(folder, failed=()):
                 members[f"cm{stage}"].append(f"cm{stage}_{band}_{mode}")
                 configuration = SOURCE[stage][mode]
                 if (configuration, band) not in records:
-                    members[f"cm{stage}"].append(f"cm{stage}_sense_{band}_{mode}")
                     continue
-                run, gains = loops(stage, configuration, band)
-                share = shares[f"cm{stage}_{band}_{mode}_reference_share"] = reference_share(run["cmo"])
-                counted = share < REFERENCE_SHARE
-                if counted:
-                    members[f"cm{stage}"].append(f"cm{stage}_sense_{band}_{mode}")
-                for loop, gain in gains.items():
+                run, found = loops(stage, configuration, band)
+                for loop, value in found.items():
                     name = f"{loop}_{band}_{mode}"
-                    try:
-                        values[name] = margin(frequency, gain)
-                    except LoopError as error:
-                        note = "" if counted or not loop.endswith("_sense") else \
-                            f" (not counted: the reference follows {share:.2f} of the output common mode)"
-                        unstable.append(f"{name}: {error}{note}")
+                    if isinstance(value, LoopError):
+                        unstable.append(f"{name}: {value}")
+                    else:
+                        values[name] = value
                 if mode == "normal" and band == "hi":
                     values[f"ota{stage}_open"] = bandwidth(frequency, open_loop_gain(run["dmv"], run["dmi"]))
     # stage 1's normal loops again with stage 2 in normal mode too, where that configuration ran
     for band in RANGES:
         if ("normal", band) in records:
-            for loop, gain in loops(1, "normal", band)[1].items():
-                try:
-                    values[f"{loop}_{band}_normal_check"] = margin(frequency, gain)
-                except LoopError as error:
-                    unstable.append(f"{loop}_{band}_normal_check: {error}")
+            for loop, value in loops(1, "normal", band)[1].items():
+                if isinstance(value, LoopError):
+                    unstable.append(f"{loop}_{band}_normal_check: {value}")
+                else:
+                    values[f"{loop}_{band}_normal_check"] = value
 
     lines = {}
     # a loop without a margin leaves its row without a figure, so that the row fails
@@ -313,7 +287,6 @@ def figures(folder, failed=()):
             lines[f"{name}_fc_mhz"] = first / 1e6
             lines[f"{name}_crossings"] = crossings
             lines[f"{name}_t0_db"] = t0_db
-    lines.update(shares)
     return [f"{name} = {value:.6g}" for name, value in lines.items()], unstable
 
 
@@ -328,18 +301,29 @@ def operating_point(text):
     return values
 
 
-def gates_moved(text):
-    """How many gates the deck moved from vcp to vcpg in each OTA; LoopError unless both sides'
-    output PMOS moved (at least two in each), or the break would not be where the loop is read."""
+# MOS terminals that the deck moves to the drivers' side of each output node, and the least count
+# on each: the output PMOS, the second-stage NMOS and the start-up pull-down
+OUTPUTS = ("a1p", "a1n", "a2p", "a2n")
+LEAST_DRAINS = 3
+
+
+def drains_moved(text):
+    """How many MOS terminals the deck moved off each output node, from the deck's drains.txt (a
+    file: the shell's output would interleave with ngspice's in the log); LoopError if a count is
+    missing, short of LEAST_DRAINS, or not the same on both sides of an OTA, or the common-mode
+    break would not hold every drain."""
     counts = {}
-    for stage in (1, 2):
-        found = re.findall(rf"(?m)^\s*gates_moved_{stage}\s*=\s*(\d+)\s*$", text)
+    for pin in OUTPUTS:
+        found = re.findall(rf"(?m)^\s*drains_moved_{pin}\s*=\s*(\d+)\s*$", text)
         if not found:
-            raise LoopError(f"the deck printed no 'gates_moved_{stage} = count'")
-        counts[f"gates_moved_{stage}"] = int(found[-1])
-        if counts[f"gates_moved_{stage}"] < 2:
-            raise LoopError(f"the deck moved {found[-1]} gates off vcp in OTA{stage}, not both output PMOS")
-    return counts
+            raise LoopError(f"the deck printed no 'drains_moved_{pin} = count'")
+        counts[pin] = int(found[-1])
+        if counts[pin] < LEAST_DRAINS:
+            raise LoopError(f"the deck moved {counts[pin]} drains off {pin}, fewer than {LEAST_DRAINS}")
+    for stage in ("1", "2"):
+        if counts[f"a{stage}p"] != counts[f"a{stage}n"]:
+            raise LoopError(f"the deck moved {counts[f'a{stage}p']} drains off a{stage}p and {counts[f'a{stage}n']} off a{stage}n")
+    return {f"drains_moved_{pin}": count for pin, count in counts.items()}
 
 
 def run_configuration(root, folder, mode, band):
@@ -352,14 +336,18 @@ def run_configuration(root, folder, mode, band):
     deck = work / "pm.sp"
     deck.write_text(ngspice.compose(root / "benches" / "pm.sp", root, CONFIGURATIONS[mode, band],
                                     f"GEMLINE-CHOPPER pm bench, {mode} mode, {band} range"))
+    counts = work / "drains.txt"
+    counts.unlink(missing_ok=True)
     text = ngspice.run(deck, work / "pm.log")
-    for number in range(1, 6 * len(RUNS) + 1):
+    for number in range(1, len(KINDS) * len(RUNS) + 1):
         record = work / f"pm_{number}.txt"
         if not record.is_file():
             raise LoopError(f"{record} was not written; see {work / 'pm.log'}")
         record.replace(folder / f"pm_{mode}_{band}_{number}.txt")
     lines = [f"{name.replace('_mv', '')}_{mode}_{band}_mv = {value:.6g}" for name, value in operating_point(text).items()]
-    lines += [f"{name}_{mode}_{band} = {value}" for name, value in gates_moved(text).items()]
+    if not counts.is_file():
+        raise LoopError(f"{counts} was not written; see {work / 'pm.log'}")
+    lines += [f"{name}_{mode}_{band} = {value}" for name, value in drains_moved(counts.read_text()).items()]
     lines += [f"{name}_{mode}_{band} = {value:g}" for name, value in ngspice.facts(text).items()]
     return lines
 

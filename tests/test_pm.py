@@ -47,52 +47,61 @@ def test_a_second_excitation_swamps_the_injection_into_minus_one():
     assert np.allclose(pm.differential_loop(swamped, current), -1, atol=1e-3)
 
 
-# CMFB BROKEN AT THE OUTPUT PMOS GATES
-def cmfb_runs(forward, ratio):
-    """Voltage and current injection runs at vcp for a loop of gain forward, with the driving side's
-    impedance ratio times the gates' impedance; the current run injects 1 A."""
+def test_a_zero_at_the_break_has_no_loop_gain():
+    forward = two_pole(1e4, 10, 1e6)
+    voltage, current = differential_runs(forward, 0.1 * np.ones_like(forward))
+    with pytest.raises(pm.LoopError, match="not finite"):
+        pm.differential_loop(dict(voltage, vo=0 * voltage["vo"]), current)
+
+
+# COMMON MODE, BROKEN AT THE DRAINS ON THE OUTPUT NODES
+def common_mode_runs(forward, ratio):
+    """Middlebrook's in-phase runs at a common-mode break whose drivers' side has gain forward and
+    output impedance ratio x the rest of the node (1 Ohm of common mode); 1 V on each side in the
+    voltage run, 0.5 A into each in the current run. Mean voltages xc, oc and summed currents ac,
+    ic: the drivers' side drives e = -forward oc behind ratio Ohm into x."""
     ones = np.ones_like(forward)
-    voltage = {"po": ones, "px": -(forward + ratio)}
-    current = {"pj": ones, "pi": -1 / (1 + (forward + 1) / ratio)}
+    # voltage run: oc = xc + 1; the current ac = (e - xc)/ratio flows on into the load, oc = -ic
+    xc = -(forward + ratio) / (1 + ratio + forward) * ones
+    oc = xc + 1
+    voltage = {"xc": xc, "oc": oc, "ac": oc, "ic": -oc}
+    # current run: one node v, 1 A in; ac = (e - v)/ratio, ic = -v (the load's current, returned)
+    node = ratio / (1 + ratio + forward)
+    current = {"xc": node, "oc": node, "ac": -(forward + 1) * node / ratio, "ic": -node}
     return voltage, current
 
 
-def test_cmfb_loop_gives_the_loaded_loop_gain():
-    forward = two_pole(30, 1e3, 5e6)
-    ratio = 1e-3 + 0.01j * FREQUENCY / 1e6
-    loop = pm.cmfb_loop(*cmfb_runs(forward, ratio))
+def test_common_mode_loop_gives_the_loaded_loop_gain():
+    forward = two_pole(300, 1e3, 5e6)
+    ratio = 0.05 + 0.3j * FREQUENCY / 1e6
+    loop = pm.common_mode_loop(*common_mode_runs(forward, ratio))
     assert np.allclose(loop, forward / (1 + ratio), rtol=1e-9)
 
 
-# COMMON MODE
-def common_mode_runs(gain, impedance, sense, gate):
-    """Closed-loop solutions of o = G s + Z ix, ix = Ys (s - o) + j, i = Ys (s - o) + Yg s."""
-    runs = []
-    for current_in_sense, current_in_outputs in ((pm.INJECTION["cms"][1], 0.0), (0.0, pm.INJECTION["cmo"][1])):
-        node_s, node_o = [], []
-        for g, z, ys, yg in zip(gain, impedance, sense, gate):
-            matrix = np.array([[ys + yg, -ys], [-g - z * ys, 1 + z * ys]])
-            s, o = np.linalg.solve(matrix, [current_in_sense, z * current_in_outputs])
-            node_s.append(s)
-            node_o.append(o)
-        runs.append({"sc": np.array(node_s), "oc": np.array(node_o),
-                     "sj": np.full(FREQUENCY.size, current_in_sense), "cj": np.full(FREQUENCY.size, current_in_outputs)})
-    return runs
+def test_common_mode_loop_reads_the_common_mode_signals_alone():
+    # the differential signals of the same runs do not enter the common-mode loop
+    forward = two_pole(300, 1e3, 5e6)
+    voltage, current = common_mode_runs(forward, 0.05 * np.ones_like(forward))
+    junk = {"vx": 7.0, "vo": -3.0, "ia": 2.0, "ii": 5.0}
+    assert np.allclose(pm.common_mode_loop(dict(voltage, **junk), dict(current, **junk)),
+                       pm.common_mode_loop(voltage, current), rtol=1e-12)
 
 
-def test_common_mode_loop_broken_at_the_gate():
-    gain = -two_pole(300, 1e3, 5e6)
-    impedance = 1 / (1e-6 + 2j * math.pi * FREQUENCY * 2e-12)
-    sense = 1 / 50e6 + 2j * math.pi * FREQUENCY * 0.4e-12
-    gate = 2j * math.pi * FREQUENCY * 20e-15
-    loop = pm.common_mode_loop(*common_mode_runs(gain, impedance, sense, gate))
-    # the broken loop solved directly: gate driven with 1 V, sense node loaded by the gate alone
-    expected = []
-    for g, z, ys, yg in zip(gain, impedance, sense, gate):
-        o = g / (1 + z * ys * yg / (ys + yg))
-        expected.append(-o * ys / (ys + yg))
-    assert np.allclose(loop, expected, rtol=1e-6)
-    assert abs(loop[0]) > 100
+def test_common_mode_loop_of_a_garbled_run_fails():
+    forward = two_pole(300, 1e3, 5e6)
+    voltage, current = common_mode_runs(forward, 0.05 * np.ones_like(forward))
+    with pytest.raises(pm.LoopError, match="not finite"):
+        pm.common_mode_loop(dict(voltage, oc=0 * voltage["oc"]), current)
+    with pytest.raises(pm.LoopError, match="not finite"):
+        pm.common_mode_loop(voltage, dict(current, ic=np.full(FREQUENCY.size, np.nan)))
+    with pytest.raises(pm.LoopError, match="not finite"):
+        pm.common_mode_loop(dict(voltage, xc=voltage["oc"]), dict(current, ac=-current["ic"]))
+
+
+def test_common_mode_loop_positive_at_low_frequency_has_no_margin():
+    loop = pm.common_mode_loop(*common_mode_runs(-two_pole(300, 1e3, 5e6), 0.05 * np.ones(FREQUENCY.size)))
+    with pytest.raises(pm.LoopError, match="positive feedback"):
+        pm.margin(FREQUENCY, loop)
 
 
 # MARGINS
@@ -157,33 +166,34 @@ def write_run(path, stage_signals):
     np.savetxt(path, np.column_stack(columns), fmt="%.12e", header=" ".join(["frequency"] + names), comments="")
 
 
-CMFB_GAIN = 30     # vcp-break loop of the bench's files: two poles, 1 kHz and 5 MHz
+CM_GAIN = {1: 300, 2: 100}   # common-mode loops of the bench's files: two poles, 1 kHz and 5 MHz
 
 
-def write_bench(folder, ota1_gain, sense_sign=1, share=0.0):
+def write_bench(folder, ota1_gain, cm_sign=1, settle_cm1=None):
     """The deck's files of every configuration for loops of known margins; ota1_gain maps the
     configuration to OTA1's gain (stage 1 runs normally in the normal and stage1 ones). Each run
-    carries its own injection alone. sense_sign = -1 makes the sense-node loops positive feedback,
-    share is the reference node's share of the output common mode in the cmo runs."""
-    forward = {"ota2": two_pole(1e3, 10, 2e6)}
-    cm = common_mode_runs(-sense_sign * two_pole(300, 1e3, 5e6), 1 / (1e-6 + 2j * math.pi * FREQUENCY * 2e-12),
-                          1 / 50e6 + 2j * math.pi * FREQUENCY * 0.4e-12, 2j * math.pi * FREQUENCY * 20e-15)
-    cm[1]["rf"] = share * cm[1]["oc"]
-    cmfb = cmfb_runs(two_pole(CMFB_GAIN, 1e3, 5e6), 1e-3 * np.ones(FREQUENCY.size))
+    carries its own injection alone. cm_sign = -1 makes stage 2's common-mode loop positive
+    feedback; settle_cm1 is OTA1's common-mode gain in the settle configuration."""
     ones = np.ones(FREQUENCY.size, complex)
     for mode, band in pm.CONFIGURATIONS:
         dm = {1: differential_runs(two_pole(ota1_gain[mode], 10, 1e6), 0.1 * ones),
-              2: differential_runs(forward["ota2"], 0.1 * ones)}
-        for number in range(1, 13):
+              2: differential_runs(two_pole(1e3, 10, 2e6), 0.1 * ones)}
+        cm1 = CM_GAIN[1] if mode != "settle" or settle_cm1 is None else settle_cm1
+        cm = {1: common_mode_runs(two_pole(cm1, 1e3, 5e6), 0.05 * ones),
+              2: common_mode_runs(cm_sign * two_pole(CM_GAIN[2], 1e3, 5e6), 0.05 * ones)}
+        for number in range(1, len(pm.KINDS) * 2 + 1):
             signals = {}
             for stage in (1, 2):
                 kind = pm.KINDS[(number - 1) % len(pm.KINDS)]
-                run = {"dmv": dm[stage][0], "dmi": dm[stage][1], "cms": cm[0], "cmo": cm[1],
-                       "cpv": cmfb[0], "cpi": cmfb[1]}[kind]
+                run = {"dmv": dm[stage][0], "dmi": dm[stage][1], "cmv": cm[stage][0], "cmi": cm[stage][1]}[kind]
                 signals[stage] = {name: run.get(name, ones) for name in SIGNAL_NAMES}
                 for own, (name, amplitude) in pm.INJECTION.items():
                     signals[stage][name] = (amplitude if pm.RUNS[stage][own] == number else 0) * ones
             write_run(folder / f"pm_{mode}_{band}_{number}.txt", signals)
+
+
+def cm_margin(gain):
+    return two_pole_margin(gain / 1.05, 1e3, 5e6)[0]
 
 
 @pytest.mark.parametrize("gains", [{"normal": 1e4, "stage1": 1e4, "settle": 1e2},
@@ -196,52 +206,107 @@ def test_ota1_row_is_the_worse_mode_in_both_orders(tmp_path, gains):
     assert float(found["ota1_deg"]) == pytest.approx(worse, abs=0.5)
     assert not unstable
     assert {"ota1_deg", "ota2_hi_deg", "ota2_lo_deg", "cm1_deg", "cm2_deg", "ota1_a0_db", "ota1_gbw_mhz"} <= set(found)
-    # the cm rows are the worse of the vcp break and the sense-node break
-    sense = pm.margin(FREQUENCY, pm.common_mode_loop(*common_mode_runs(
-        -two_pole(300, 1e3, 5e6), 1 / (1e-6 + 2j * math.pi * FREQUENCY * 2e-12),
-        1 / 50e6 + 2j * math.pi * FREQUENCY * 0.4e-12, 2j * math.pi * FREQUENCY * 20e-15)))[0]
-    vcp = two_pole_margin(CMFB_GAIN / (1 + 1e-3), 1e3, 5e6)[0]
-    assert float(found["cm1_deg"]) == pytest.approx(min(sense, vcp), abs=0.5)
-    assert float(found["cm2_hi_normal_deg"]) == pytest.approx(vcp, abs=0.5)
+    assert float(found["cm1_deg"]) == pytest.approx(cm_margin(CM_GAIN[1]), abs=0.5)
+    assert float(found["cm2_deg"]) == pytest.approx(cm_margin(CM_GAIN[2]), abs=0.5)
+    assert float(found["cm2_hi_normal_deg"]) == pytest.approx(cm_margin(CM_GAIN[2]), abs=0.5)
 
 
-def test_sense_node_break_counts_unless_the_reference_follows_the_outputs(tmp_path):
-    # a positive sense-node loop fails the cm rows while the reference stays put...
-    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3}, sense_sign=-1)
+def test_cm1_row_is_the_worse_mode(tmp_path):
+    # OTA1's common-mode loop with a lower gain in settle mode (a larger margin) and a higher one
+    for settle, row in ((30, CM_GAIN[1]), (3000, 3000)):
+        write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3}, settle_cm1=settle)
+        found = dict(line.split(" = ") for line in pm.figures(tmp_path)[0])
+        assert float(found["cm1_hi_settle_deg"]) == pytest.approx(cm_margin(settle), abs=0.5)
+        assert float(found["cm1_deg"]) == pytest.approx(cm_margin(row), abs=0.5)
+
+
+def test_positive_common_mode_loop_leaves_its_row_without_a_figure(tmp_path):
+    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3}, cm_sign=-1)
     lines, unstable = pm.figures(tmp_path)
     found = dict(line.split(" = ") for line in lines)
-    assert not {"cm1_deg", "cm2_deg"} & set(found)
-    assert any("cm1_sense_hi_normal: positive feedback" in text for text in unstable)
-    # ...but is no margin, and leaves the vcp break's figure, where the reference follows them
-    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3}, sense_sign=-1, share=0.5)
+    assert "cm2_deg" not in found
+    assert {"cm1_deg", "ota2_hi_deg", "ota2_lo_deg"} <= set(found)
+    assert any("cm2_hi_normal: positive feedback" in text for text in unstable)
+
+
+def test_garbled_common_mode_run_leaves_its_row_without_a_figure(tmp_path):
+    # a common-mode voltage run that read zero at the load side
+    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
+    path = tmp_path / f"pm_settle_lo_{pm.RUNS[1]['cmv']}.txt"
+    frequency, signals = pm.read_ac(path)
+    stages = {stage: {name: signals[f"{name}{stage}"] for name in SIGNAL_NAMES} for stage in (1, 2)}
+    stages[1]["oc"] = 0 * stages[1]["oc"]
+    write_run(path, stages)
     lines, unstable = pm.figures(tmp_path)
     found = dict(line.split(" = ") for line in lines)
-    assert float(found["cm1_deg"]) == pytest.approx(two_pole_margin(CMFB_GAIN / (1 + 1e-3), 1e3, 5e6)[0], abs=0.5)
-    assert float(found["cm1_hi_settle_reference_share"]) == pytest.approx(0.5)
-    assert any("not counted" in text for text in unstable)
+    assert "cm1_deg" not in found and "ota1_deg" in found
+    assert any(text.startswith("cm1_lo_settle: ") and "not finite" in text for text in unstable)
+
+
+def read_stages(path):
+    frequency, signals = pm.read_ac(path)
+    return {stage: {name: signals[f"{name}{stage}"] for name in SIGNAL_NAMES} for stage in (1, 2)}
+
+
+@pytest.mark.parametrize("kind,stage,change,message", [
+    # the common-mode voltage run driven on one side only: half its common mode, and a differential one
+    ("cmv", 2, {"cv": 0.5, "dv": 1.0}, "another injection is not zero: dv2"),
+    ("cmv", 1, {"cv": 0.5}, "its own injection is off: cv1"),
+    # the common-mode current run with one side's source in antiphase
+    ("cmi", 1, {"cj": 0.0, "dj": 1.0}, "another injection is not zero: dj1"),
+    # the common-mode current run with no injection at all
+    ("cmi", 2, {"cj": 0.0}, "its own injection is off: cj2")])
+def test_common_mode_run_without_its_own_injection_fails(tmp_path, kind, stage, change, message):
+    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
+    path = tmp_path / f"pm_stage1_lo_{pm.RUNS[stage][kind]}.txt"
+    stages = read_stages(path)
+    for signal, value in change.items():
+        stages[stage][signal] = np.full(FREQUENCY.size, value, complex)
+    write_run(path, stages)
+    with pytest.raises(pm.LoopError, match=message):
+        pm.figures(tmp_path)
+
+
+def test_common_mode_injection_in_a_differential_run_fails(tmp_path):
+    # stage 1's differential current run with a common-mode current as well
+    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
+    path = tmp_path / f"pm_normal_hi_{pm.RUNS[1]['dmi']}.txt"
+    stages = read_stages(path)
+    stages[1]["cj"] = np.full(FREQUENCY.size, 1e-3, complex)
+    write_run(path, stages)
+    with pytest.raises(pm.LoopError, match="another injection is not zero: cj1"):
+        pm.figures(tmp_path)
+
+
+def test_run_without_a_common_mode_signal_fails(tmp_path):
+    write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
+    path = tmp_path / "pm_settle_hi_3.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    keep = [index for index, name in enumerate(header) if not name.startswith("xc2_")]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    with pytest.raises(pm.LoopError, match="missing xc2"):
+        pm.figures(tmp_path)
 
 
 def test_second_injection_in_a_run_fails(tmp_path):
-    # stage 2's voltage run with 1 A in OTA1's sense node as well, as the four-run deck drove it
+    # stage 2's voltage run with OTA1's common-mode voltage injection as well
     write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
-    number = pm.RUNS[2]["dmv"]
-    path = tmp_path / f"pm_stage1_hi_{number}.txt"
-    frequency, signals = pm.read_ac(path)
-    stages = {stage: {name: signals[f"{name}{stage}"] for name in SIGNAL_NAMES} for stage in (1, 2)}
-    stages[1]["sj"] = np.ones(FREQUENCY.size, complex)
+    path = tmp_path / f"pm_stage1_hi_{pm.RUNS[2]['dmv']}.txt"
+    stages = read_stages(path)
+    stages[1]["cv"] = np.ones(FREQUENCY.size, complex)
     write_run(path, stages)
-    with pytest.raises(pm.LoopError, match="another injection is not zero: sj1"):
+    with pytest.raises(pm.LoopError, match="another injection is not zero: cv1"):
         pm.figures(tmp_path)
 
 
 def test_run_without_its_own_injection_fails(tmp_path):
     write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
-    path = tmp_path / "pm_settle_lo_5.txt"
-    frequency, signals = pm.read_ac(path)
-    stages = {stage: {name: signals[f"{name}{stage}"] for name in SIGNAL_NAMES} for stage in (1, 2)}
-    stages[1]["pv"] = 0.5 * stages[1]["pv"]
+    path = tmp_path / f"pm_settle_lo_{pm.RUNS[1]['dmv']}.txt"
+    stages = read_stages(path)
+    stages[1]["dv"] = 0.5 * stages[1]["dv"]
     write_run(path, stages)
-    with pytest.raises(pm.LoopError, match="its own injection is off: pv1"):
+    with pytest.raises(pm.LoopError, match="its own injection is off: dv1"):
         pm.figures(tmp_path)
 
 
@@ -264,8 +329,8 @@ def test_failed_configuration_leaves_its_rows_without_figures(tmp_path):
 
 def test_missing_run_names_the_file(tmp_path):
     write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
-    (tmp_path / "pm_settle_lo_9.txt").unlink()
-    with pytest.raises(pm.LoopError, match="pm_settle_lo_9.txt"):
+    (tmp_path / "pm_settle_lo_8.txt").unlink()
+    with pytest.raises(pm.LoopError, match="pm_settle_lo_8.txt"):
         pm.figures(tmp_path)
 
 
@@ -290,12 +355,18 @@ def test_operating_point_reads_the_last_printed_values():
     assert values["drift_in2_mv"] == pytest.approx(1.0)
 
 
-def test_gates_moved_in_both_otas():
-    assert pm.gates_moved("gates_moved_1 = 2\ngates_moved_2 = 2\n") == {"gates_moved_1": 2, "gates_moved_2": 2}
-    with pytest.raises(pm.LoopError, match="OTA2"):
-        pm.gates_moved("gates_moved_1 = 2\ngates_moved_2 = 0\n")
-    with pytest.raises(pm.LoopError, match="gates_moved_1"):
-        pm.gates_moved("gates_moved_2 = 2\n")
+def test_drains_moved_on_every_output():
+    text = "drains_moved_a1p = 4\ndrains_moved_a1n = 4\ndrains_moved_a2p = 4\ndrains_moved_a2n = 4\n"
+    assert pm.drains_moved(text) == {f"drains_moved_{pin}": 4 for pin in pm.OUTPUTS}
+    # a missing count, a short one, one side unlike the other, and a garbled count all fail
+    with pytest.raises(pm.LoopError, match="drains_moved_a2n"):
+        pm.drains_moved(text.replace("drains_moved_a2n = 4\n", ""))
+    with pytest.raises(pm.LoopError, match="moved 2 drains off a2p, fewer than 3"):
+        pm.drains_moved(text.replace("a2n = 4", "a2n = 2").replace("a2p = 4", "a2p = 2"))
+    with pytest.raises(pm.LoopError, match="off a2p and 3 off a2n"):
+        pm.drains_moved(text.replace("a2n = 4", "a2n = 3"))
+    with pytest.raises(pm.LoopError, match="drains_moved_a1p"):
+        pm.drains_moved(text.replace("a1p = 4", "a1p = four"))
 
 
 def test_operating_point_missing_or_garbled_fails():
