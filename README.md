@@ -39,7 +39,12 @@ its range.
   the element is symmetric and bounded (about 40 to 260 pA over the corners).
 - fb2 uses the same element, longer, from OTA2's input to a 1/101 tap of a resistor chain
   between its outputs, so the feedback resistance is a hundred times the element's while the
-  input's own leakage sees only the element; the switches on OTA2's inputs are NMOS only.
+  input's own leakage sees only the element; the switches on OTA2's inputs are NMOS only, and
+  the range switches there are thick-oxide, since an on thin-oxide switch pours its gate
+  current into OTA2's input in the low range.
+- The bias cell's ready flag waits for the supply: a check of a pnp Vbe plus a PTAT drop against
+  vdd trips at 1.02 to 1.05 V over the corners and 0 to 70 C, and its output enters the gate
+  that drives rdy, so the settle sequence starts only once the OTAs can run.
 - The core (input chopper and OTA1) is drawn in layout/core.tcl (Magic) with a common-centroid
   input pair, dummies and guard rings; every channel bench simulates it extracted.
 
