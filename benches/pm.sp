@@ -131,15 +131,17 @@ print op_in1_mv op_in2_mv op_cm1_mv op_cm2_mv drift_in1_mv drift_in2_mv
 * COMMON-MODE BREAK AT THE DRAINS
 * Every MOS drain or source of either OTA on an output node moves to the drivers' side (a1pd ...),
 * behind vb and vd; drains.txt states how many moved on each output, which gemline.pm checks. The
-* nodesets of the broken netlist are this operating point (the drivers' side a1pd ... at its
-* output's voltage already), so that each ac run's operating point starts from its solution.
+* nodesets of the broken netlist are this operating point, so that each ac run's operating point
+* starts from its solution, but for the nodes between the new sources (a1pd, y1p ...): with
+* nodesets on both sides of vb and vd, the op of the broken netlist at slow in normal mode fell
+* back on a transient, and without them it converged.
 wrnodev solved.ic
 shell 'grep -v -F -x .end expanded.sp | sed -e "/^n[.]\(xcore\|xota2\)[.][^ ]*_[np]mos /s/^\([^ ]*\) \(a[12][pn]\) /\1 \2d /" -e "/^n[.]\(xcore\|xota2\)[.][^ ]*_[np]mos /s/^\([^ ]* [^ ]* [^ ]*\) \(a[12][pn]\) /\1 \2d /" > broken.sp'
 shell 'grep -c -e "^n[.][^ ]*_[np]mos a1pd " -e "^n[.][^ ]*_[np]mos [^ ]* [^ ]* a1pd " broken.sp | sed -e "s/^/drains_moved_a1p = /" > drains.txt'
 shell 'grep -c -e "^n[.][^ ]*_[np]mos a1nd " -e "^n[.][^ ]*_[np]mos [^ ]* [^ ]* a1nd " broken.sp | sed -e "s/^/drains_moved_a1n = /" >> drains.txt'
 shell 'grep -c -e "^n[.][^ ]*_[np]mos a2pd " -e "^n[.][^ ]*_[np]mos [^ ]* [^ ]* a2pd " broken.sp | sed -e "s/^/drains_moved_a2p = /" >> drains.txt'
 shell 'grep -c -e "^n[.][^ ]*_[np]mos a2nd " -e "^n[.][^ ]*_[np]mos [^ ]* [^ ]* a2nd " broken.sp | sed -e "s/^/drains_moved_a2n = /" >> drains.txt'
-shell 'sed -e s/^.ic/.nodeset/ solved.ic >> broken.sp'
+shell 'grep -v -e "^[.]ic v(y[12][pn])" -e "^[.]ic v(a[12][pn]d)" solved.ic | sed -e s/^.ic/.nodeset/ >> broken.sp'
 echo .option copynodesets >> broken.sp
 echo .temp $celsius >> broken.sp
 echo .end >> broken.sp
