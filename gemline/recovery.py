@@ -7,8 +7,8 @@ leaves them, holds pd high for 2 ms and runs on to the deck's stop time. Period 
 pd case is the whole tone period from k to k + 1 ms after pd falls; each period's gain comes from
 tone fits as in the tone bench, its DC levels from means over the period.
 
-    python3 -m gemline.recovery run       both cases in $SIGNOFF_DIR, then the figures (a command bench)
-    python3 -m gemline.recovery FOLDER    the figures from FOLDER/recovery_eq.txt and recovery_pd.txt
+    python3 -m gemline.recovery run       the three cases in $SIGNOFF_DIR, then the figures (a command bench)
+    python3 -m gemline.recovery FOLDER    the figures from FOLDER/recovery_eq.txt, _nodc.txt and _pd.txt
 """
 
 import os
@@ -28,7 +28,7 @@ BENCH = "recovery"
 # CASES: parameter changes against the deck's defaults (settled = 0, pd until 2.001 ms, stop at 30.001 ms)
 SHORT = {"settled": "1", "tpd": "2u", "tstop": "1.2m"}
 CASES = {"eq": SHORT, "nodc": {**SHORT, "vdc": "0"}, "pd": {}}
-# at tt on the schematic core a running channel took about 160 s of CPU per simulated ms
+# the pd case took 5612 s of analysis for its 30 ms (this bench at tt, schematic core), each short case about 200 s
 TIMEOUT_S = {"eq": 1800, "nodc": 1800, "pd": 4 * 3600}
 
 PERIOD = 1 / benches.SIGNAL_HZ
@@ -37,8 +37,8 @@ BAND_DB = 0.5
 
 
 def pd_fall(wave):
-    """Time of the first sample at which pd is below half its high level, after it was high; pd
-    must fall once and stay low."""
+    """Time and index of the last sample at which pd is at or above half its high level: the deck's
+    edge starts on a sample and ends within the step after it. pd must fall once and stay low."""
     pd = wave.column("pdpin")
     high = pd >= 0.5 * float(np.max(pd))
     if not high[0]:
@@ -46,7 +46,7 @@ def pd_fall(wave):
     edges = np.flatnonzero(high[:-1] != high[1:])
     if edges.size != 1:
         raise wave.fault(f"pd changes {edges.size} times, not once (a fall and no rise)")
-    return float(wave.time[edges[0] + 1]), int(edges[0] + 1)
+    return float(wave.time[edges[0]]), int(edges[0])
 
 
 def _window(wave, first):
@@ -129,7 +129,7 @@ def figures(folder):
 
 
 def run(folder, root):
-    """Both cases of the deck, each in its own ngspice process."""
+    """The deck's three cases, each in its own ngspice process."""
     for case, changes in CASES.items():
         cases.run_case(BENCH, case, changes, root, folder, timeout=TIMEOUT_S[case])
 

@@ -37,7 +37,7 @@ def pd_run(gains, out_dc=0.3, out_tau=2e-3):
     pins = PINS_EQ_V + (PINS_PD_V - PINS_EQ_V) * np.exp(-after / PINS_TAU)
     out = out_dc * np.exp(-after / out_tau) + gain * tone(time, SOURCE_V, 1e3, 25)
     return {"time": time, "vout": out, "vsrc": source, "vpin": pins + 0.9 * source,
-            "pdpin": np.where(low, 0.0, 1.2)}
+            "pdpin": np.where(time > PD_FALLS + 1e-9, 0.0, 1.2)}   # high on the edge's first sample, as linearize writes it
 
 
 def write(folder, pd, eq=None):
