@@ -343,6 +343,25 @@ loop broken by L/C pairs and its two-port: OTA1's loop 113.37 deg at 357 kHz bot
 79.72 deg at 4.50 MHz both ways. The margin is now the distance of the phase to the nearer of
 +/-180 deg at the crossing, so that a loop that leads is not read as more than 180 deg.
 
+Common-mode loop: where to break it
+-----------------------------------
+
+Each OTA's common-mode feedback has more than one path: the CMFB amplifier from the sense node
+vcms to the output PMOS gates vcp, the start-up pull-downs MSU1/2 straight from vcms to the
+outputs, the Miller capacitors through the first stage's common mode, and in settle mode fb1's
+T-network, which makes vcm1 follow 0.6 of OTA1's output common mode. A current into vcms (the
+first break) read 53.7 deg at tt and 53.5 deg at fast for OTA1 in normal mode, agreeing with an
+L/C-broken two-port (53.0 deg at tt), but it leaves the Miller and reference paths closed and
+read positive feedback at DC at slow, where the transients settle; a break at vcp (62.9 deg at
+tt) leaves the pull-downs closed and, with the gates moved in the flattened netlist, made the
+normal-mode op at tt fall back. In-phase injections at the OTA's output pins read below -30 dB
+at every frequency, because the sense network and the pull-downs sit inside the pins. The bench
+now breaks the common mode at the drains on each output node (every MOS drain or source on it
+moved to a new node, a series source and a shunt current between), where every common-mode path
+passes: cm1 90.9 deg at tt, 89.9 at slow, 94.6 at fast, checked at tt against an inductor break
+(90.8 deg). The CMFB loop alone, with the output stage's local loops closed, keeps the
+53.7 deg reading of the vcms break; the design was not changed for it.
+
 Modes bench stopped at fast
 ---------------------------
 
