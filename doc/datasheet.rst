@@ -8,8 +8,11 @@ range). The chopper clock, power-down and range bit are pins.
 
 Every figure below names its source. "CI run" is ``signoff run signoff/channel.toml`` (and
 ``signoff/core.toml`` for the core) in a fresh clone at commit 5eefa97, which simulates the
-core extracted from its layout and every other block from its schematic. Figures marked
-"design run" come from the named bench run alone while designing.
+core extracted from its layout and every other block from its schematic. A figure that names
+only its bench comes from ``signoff sim signoff/channel.toml`` of that bench at each corner on
+the present design (tone, modes, psr, noise, startup, dcpath, pr at commit 51e20e1, pm at
+commit bf9d2b7), the core again extracted; .ci/run repeats them. Figures marked "design run"
+come from the named bench run alone while designing.
 
 Pins
 ----
@@ -70,14 +73,14 @@ C bcs).
      - at most 0.5
      - 2.71
      - 1.17
-     - 3.63
-     - CI run, tone bench; not met
+     - 3.65
+     - tone bench at each corner, extracted core; not met
    * - input-referred noise at 1 kHz, .noise estimate (nV/rtHz)
      - at most 25
      - 22.8
      - no figure
      - 24.7
-     - CI run, noise bench; the slow operating point falls back and is rejected
+     - noise bench, extracted core; the slow operating point falls back and is rejected
    * - the same with the sampled kT/C term of the switched input (nV/rtHz)
      -
      - 25.0
@@ -90,12 +93,36 @@ C bcs).
      -
      -
      - CI run, psr bench
-   * - phase margins of both OTAs and their common-mode loops (deg)
+   * - phase margin of OTA1's loop, worse of normal and settle mode (deg)
+     - at least 55
+     - 105.3
+     - 102.1
+     - 110.3
+     - pm bench, extracted core
+   * - phase margin of OTA2's loop, high range (deg)
+     - at least 55
+     - 79.6
+     - 83.7
+     - 73.9
+     - pm bench
+   * - phase margin of OTA2's loop, low range (deg)
      - at least 55
      - no figure
      - no figure
      - no figure
-     - CI run, pm bench: its operating points fall back and are rejected
+     - pm bench: the normal low-range operating point falls back and is rejected
+   * - phase margin of OTA1's common-mode loop, broken at the output drains (deg)
+     - at least 55
+     - 90.9
+     - 89.9
+     - 94.6
+     - pm bench, extracted core; broken at its sense node instead, 53.7 at tt (see Design failures)
+   * - phase margin of OTA2's common-mode loop (deg)
+     - at least 55
+     - no figure
+     - no figure
+     - no figure
+     - pm bench: needs the normal low-range configuration; its other parts 77.2 to 82.1
    * - power in either range (uW)
      - at most 300
      - 232
@@ -106,14 +133,26 @@ C bcs).
      - at most 1
      - 0.80
      - 0.63
-     - no figure
-     - CI run, modes bench ('timestep too small' at fast)
+     - 0.41
+     - modes bench, extracted core
    * - bias start-up, time to 10% of final current (us)
      - at most 20
      - 1.1
      - 1.6
-     - 0.7
-     - CI run, startup bench
+     - 0.8
+     - startup bench
+   * - supply at which rdy rises on a 1 ms ramp (V)
+     - at least 1.0
+     - 1.040
+     - 1.054
+     - 1.016
+     - startup bench
+   * - OTA input against its output common mode, settled 60 ms (mV): OTA1, OTA2 high, OTA2 low
+     - within 20
+     - -0.52, -0.18, 0.63
+     - -1.09, -0.10, 0.12
+     - 0.17, -0.38, 3.74
+     - dcpath bench
    * - low-range THD at 2 mVpk (dB)
      - at most -50 (stretch)
      - -45.0
@@ -138,6 +177,22 @@ C bcs).
      - 3.6, 0.29
      - 16.3, 1.3
      - CI run, pr bench
+
+Power-up and recovery
+---------------------
+
+rdy rises once the supply reaches 1.02 to 1.05 V (startup bench, 1 ms ramp, each corner; 1.08 V
+on a 10 us ramp, whose end it follows), and the settle sequence runs from there: settle1 for two
+clock periods and settle2 for seven after the reset ends, both stages closed and within 42 mV of
+their common-mode references at the end of either ramp.
+
+After a long power-down with 50 mV of electrode DC the pins hold nearly the whole 50 mV when pd
+falls and return to their chopped equilibrium (2.42 mV) in about 5 ms, but stage 2 sits at its
+negative limit from 1.5 to 17 ms after pd falls. The high-range gain was within 0.5 dB of the
+equilibrium run's 57.50 dB from 20 to 25 ms after pd falls and 0.70 dB above it at 28 ms, still
+rising as stage 2's output offset decays with its high-pass (make recovery, tt, schematic core,
+one run). The channel does not recover within the few milliseconds aimed for; hold pd low for at
+least 30 ms after a long power-down before using the high-range gain.
 
 Area
 ----
