@@ -191,8 +191,8 @@ falls and return to their chopped equilibrium (2.42 mV) in about 5 ms, but stage
 negative limit from 1.5 to 17 ms after pd falls. The high-range gain was within 0.5 dB of the
 equilibrium run's 57.50 dB from 20 to 25 ms after pd falls and 0.70 dB above it at 28 ms, still
 rising as stage 2's output offset decays with its high-pass (make recovery, tt, schematic core,
-one run). The channel does not recover within the few milliseconds aimed for; hold pd low for at
-least 30 ms after a long power-down before using the high-range gain.
+one run). The channel does not recover within the few milliseconds aimed for, and how long it
+takes is not known from this run: at least 28 ms after a long power-down with electrode DC.
 
 Area
 ----
