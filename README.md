@@ -50,48 +50,63 @@ its range.
 
 ## Results
 
-Figures from `.ci/run` in a fresh clone at commit 5eefa97, that is `signoff run` on
-signoff/channel.toml and signoff/core.toml; the core is simulated extracted from its layout and
-every other block from its schematic. Corners: tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C,
-res/cap wcs), fast (ff, 1.32 V, 70 C, res/cap bcs). doc/datasheet.rst gives more figures and
-their sources.
+Figures from `signoff sim signoff/channel.toml` of every bench at each corner on the present
+design (tone, modes, psr, noise, startup, dcpath, pr and logic at commit 51e20e1; pm at commit
+bf9d2b7); the core is simulated extracted from its layout and every other block from its
+schematic, as in `signoff run`, which `.ci/run` repeats on each landing. Corners: tt (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 0 C, res/cap wcs), fast (ff, 1.32 V, 70 C, res/cap bcs).
+doc/datasheet.rst gives more figures and their sources.
 
 | row of the specification | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| high-range gain at 1 kHz (dB) | 59 to 61 | 60.62 | 60.44 | 60.18 | met |
+| high-range gain at 1 kHz (dB) | 59 to 61 | 60.62 | 60.44 | 60.17 | met |
 | low-range gain at 1 kHz (dB) | 39 to 41 | 40.63 | 40.64 | 40.36 | met |
-| gain shift with 50 mV electrode DC (dB) | at most 0.5 | 2.71 | 1.17 | 3.63 | pending |
+| gain shift with 50 mV electrode DC (dB) | at most 0.5 | 2.71 | 1.17 | 3.65 | pending |
 | input-referred noise at 1 kHz (nV/rtHz), .noise estimate, extracted core | at most 25 | 22.8 | no figure | 24.7 | pending |
-| supply tone referred to the input (uVpk), 10 mismatch samples at tt | at most 10 | 0.14 (worst sample) | | | met |
-| phase margins of both OTAs and their common-mode loops | at least 55 deg | no figure | no figure | no figure | pending |
-| power in either range (uW) | at most 300 | 232 | | | met |
-| function: worst gain error after power-up and a range change (dB) | at most 1 | 0.80 | 0.63 | no figure | pending at fast |
-| bias start-up, latest time to 10% (us) | at most 20 | 1.1 | 1.6 | 0.7 | met |
+| supply tone referred to the input (uVpk), 10 mismatch samples at tt | at most 10 | 0.10 (worst sample) | | | met |
+| phase margin of OTA1's loop (deg), worse of normal and settle mode | at least 55 | 105.3 | 102.1 | 110.3 | met |
+| phase margin of OTA2's loop, high range (deg) | at least 55 | 79.6 | 83.7 | 73.9 | met |
+| phase margin of OTA2's loop, low range (deg) | at least 55 | no figure | no figure | no figure | pending |
+| phase margin of OTA1's common-mode loop (deg), broken at the output drains | at least 55 | 90.9 | 89.9 | 94.6 | met |
+| phase margin of OTA2's common-mode loop (deg) | at least 55 | no figure | no figure | no figure | pending |
+| power in either range (uW) | at most 300 | 234 | | | met |
+| function: worst gain error after power-up and a range change (dB) | at most 1 | 0.80 | 0.63 | 0.41 | met |
+| bias start-up, latest time to 10% (us) | at most 20 | 1.1 | 1.6 | 0.8 | met |
 | low-range THD at 2 mVpk (dB), stretch | at most -50 | -45.0 | | | not met |
 | model against transistors (dB) | at most 0.3 | | | | pending: no model yet |
 | logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | met |
 | logic flow violations and slack | 0, at least 0 ns | | | | pending: no flow yet |
 
-The project's own rows on the DC paths and the start-up, from the same run:
+The low-range rows of OTA2 have no figure because the pm bench's operating point of the normal
+low-range configuration falls back on ngspice's transient op at every corner, which the bench
+rejects (doc/failures.rst, operating points). OTA1's common-mode loop broken at its sense node
+instead, with the output stage's local loops closed, read 53.7 deg at tt; that reading stands in
+`signoff/pending` beside the rows.
+
+The project's own rows on the DC paths and the start-up, from the same runs:
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| OTA1 input against its output common mode, settled 60 ms (mV) | +/-20 | -0.51 | -1.09 | 0.17 | met |
-| OTA2 input against its output common mode, settled 60 ms (mV) | +/-20 | -0.24 | -0.12 | -0.80 | met |
+| OTA1 input against its output common mode, settled 60 ms (mV) | +/-20 | -0.52 | -1.09 | 0.17 | met |
+| OTA2 input against its output common mode, high range (mV) | +/-20 | -0.18 | -0.10 | -0.38 | met |
+| OTA2 input against its output common mode, low range (mV) | +/-20 | 0.63 | 0.12 | 3.74 | met |
 | fb1 pseudo-resistor, current at +0.35 V over -0.35 V | 0.33 to 3 | 0.59 | 0.87 | 0.48 | met |
-| fHP1 (kHz), printed by the pr bench | | 4.4 | 2.7 | 11.5 | |
-| fHP2 high and low range (Hz), printed by the pr bench | | 6.6, 0.66 | 3.6, 0.29 | 16.3, 1.3 | |
+| fHP1 (kHz), printed by the pr bench | | 4.5 | 2.7 | 11.5 | |
+| fHP2 high and low range (Hz), printed by the pr bench | | 5.8, 0.63 | 4.6, 0.40 | 13.9, 1.2 | |
 | pins' drift in the 50 mV case (uV) | +/-10 | -201 | -205 | -168 | pending |
-| 50 mV case, spread of two baselines (dB) | at most 0.1 | 0.003 | 0.137 | 0.279 | pending |
-| supply at which rdy rises on a 1 ms ramp (V) | at least 1.0 | 0.60 | 0.63 | 0.66 | pending |
-| OTA1, OTA2 output common mode after the 1 ms ramp (mV) | +/-60 | 45, -27 | 190, 104 | 14, -33 | pending at slow |
+| 50 mV case, spread of two baselines (dB) | at most 0.1 | 0.005 | 0.137 | 0.260 | pending |
+| supply at which rdy rises on a 1 ms ramp (V) | at least 1.0 | 1.040 | 1.054 | 1.016 | met |
+| OTA1, OTA2 output common mode after the 1 ms ramp (mV) | +/-60 | 26, -29 | 42, -27 | 13, -33 | met |
 
-One 1.2 ms whole-channel transient took 306 to 441 s of analysis on the extracted core (tone
-bench), and the 2.4 ms modes transient about 605 s, both over the 3 core-minute budget. The
-noise figure leaves out the sampled kT/C term of the switched input, which held-phase .noise
-cannot show; the noise bench prints it beside the row's figure. Every row that misses stands in
-`signoff/pending` with its reason, and CI prints that list. The design failure notes, the
-design review table and the crossings results are in `doc/`.
+One 1.2 ms whole-channel transient took 319 to 379 s of analysis on the extracted core (tone
+bench), the 2.4 ms modes transient about 700 s and the pm bench 370 to 450 s a corner, all over
+the 3 core-minute budget. The noise figure leaves out the sampled kT/C term of the switched
+input, which held-phase .noise cannot show; the noise bench prints it beside the row's figure.
+After a long power-down with 50 mV of electrode DC, `make recovery` (outside CI, tt, schematic
+core) shows stage 2 at its limit from 1.5 to 17 ms after pd falls and the gain still 0.7 dB off
+28 ms after it. Every row that misses stands in `signoff/pending` with its reason, and CI prints
+that list. The design failure notes, the design review table and the crossings results are in
+`doc/`.
 
 ## Sign-off
 
@@ -106,6 +121,7 @@ make            # netlists (xschem), synthesis (Yosys), co-simulation image (Ica
 make test       # pytest, then signoff run on each configuration in signoff/
 make crossings  # outside CI: the shortest benches at the crossings of the ranges (doc/crossings.rst)
 make mismatch   # outside CI: the tone bench over 10 fixed-seed mismatch samples at tt (doc/mismatch.rst)
+make recovery   # outside CI: the high-range gain after a long power-down with 50 mV of electrode DC, at tt on the schematic core
 ```
 
 `make` and `make test` need the kit under `PDK_ROOT` (default /opt/pdk), xschem, ngspice with its
