@@ -150,9 +150,12 @@ bench deck run with the corner's kit models while designing; the sign-off run in
      - serious
      - Every operating point is settled; gemline.ngspice fails a run whose log shows the
        fallback.
-     - pm and noise benches; tests/test_ngspice.py. CI run at 5eefa97: the check rejects the
-       fallback in every pm configuration that hits it and in the noise bench at slow, so
-       those rows have no figure (signoff/pending) instead of a false one.
+     - pm and noise benches; tests/test_ngspice.py. CI run at 5eefa97: the check rejected the
+       fallback in every pm configuration that hit it and in the noise bench at slow. pm at
+       bf9d2b7 (each corner): stage 1's normal loops are taken with stage 2 held in settle
+       mode, and every configuration converges except normal mode in the low range, so
+       pm_ota2_lo and pm_cm2 have no figure (signoff/pending); the noise bench still has none
+       at slow.
    * - D5
      - Benches biased fb1's pseudo-resistors unlike the chip (replica body at its source in
        bias, at vdd in the benches) and used an ideal 5 uA for ib1.
@@ -166,19 +169,20 @@ bench deck run with the corner's kit models while designing; the sign-off run in
        its own reference in settle.
      - serious
      - 1 pF of MIM on vcm1 and on vcm2; vcm2 is fed from vcm1 through 100 kOhm.
-     - pm bench in settle mode on the bias cell: no figure yet (signoff/pending).
+     - pm bench in settle mode on the bias cell (bf9d2b7): OTA1's common-mode loop, broken at
+       the output drains, 108.6, 109.7 and 111.0 deg at tt, slow and fast. The reference still
+       follows 0.6 of OTA1's output common mode in settle mode (found by the pm bench's breaks).
    * - D7
      - rdy rose near 0.6 V of supply on a 1 ms ramp; the startup bench ran the OTAs open loop.
      - moderate
      - Start-up pull-downs on each OTA's outputs, gated by the sensed output common mode, so
-       the state with a starved pair cannot hold. A supply check on rdy (pnp trip near
-       1.04 V) was built and taken out again, as ngspice stopped at its trip in every bench
-       that ramps the supply (Design failures, supply check in the bias cell).
-     - startup bench, which now ramps both closed stages with the logic (design run, schematic
-       with the extracted core): both stages end within 45 mV of their references at tt and
-       fast; at slow on the 1 ms ramp rdy rises at 0.63 V, settle1 ends at 0.70 V of supply,
-       and OTA1's output common mode ends 190 mV high with its input 100 mV above it. Rows
-       rdy_supply and startup_cm1/cm2_ramp1m stand in signoff/pending.
+       the state with a starved pair cannot hold. A supply check on rdy (pnp Vbe plus a PTAT
+       drop against vdd), whose output enters the gate that drives rdy rather than switching a
+       current leg (Design failures, supply check in the bias cell).
+     - startup bench, which ramps both closed stages with the logic, at each corner (commit
+       51e20e1, extracted core): rdy rises at 1.040, 1.054 and 1.016 V of the 1 ms ramp at tt,
+       slow and fast, and both stages end within 42 mV of their references after either ramp;
+       rows rdy_supply and startup_cm1/cm2 met.
    * - D8
      - The dc_shift figure depended on the fit, and the pins drifted by more than the tone over
        the window because the .ic equilibrium used the nominal Cin1.
@@ -234,12 +238,14 @@ bench deck run with the corner's kit models while designing; the sign-off run in
      - The 2u/2u start-up pull-downs drew up to 6.5 uA at fast in normal operation.
      - moderate
      - 1u/4u.
-     - pm bench (common-mode loops with the pull-downs in place): no figure yet.
+     - pm bench (common-mode loops with the pull-downs in place, bf9d2b7): OTA1's loop broken at
+       the output drains 90.9 deg at tt; broken at its sense node, which the pull-downs share
+       with the CMFB pair, 53.7 deg (fff59d7), listed in signoff/pending.
    * - D-R7
      - The T-network shunts pull vcm1 during settle1 by 1.5 times the CMFB error.
      - minor
      - Decoupling (D6); the DC shift stays.
-     - pm bench, settle mode: no figure yet.
+     - pm bench, settle mode (bf9d2b7): OTA1's common-mode loop 108.6 deg at tt.
    * - D-R8
      - The noise plan compared OTA1's open-loop density with the budget without the noise gain.
      - minor
