@@ -102,7 +102,7 @@ The project's own rows on the DC paths and the start-up, from the same runs:
 | OTA1, OTA2 output common mode after the 1 ms ramp (mV) | +/-60 | 26, -29 | 42, -27 | 13, -33 | met |
 
 One 1.2 ms whole-channel transient took 319 to 379 s of analysis on the extracted core (tone
-bench), the 2.4 ms modes transient about 700 s and the pm bench 370 to 450 s a corner, all over
+bench), the 2.4 ms modes transient about 700 s and the pm bench 370 to 580 s a corner, all over
 the 3 core-minute budget. The noise figure leaves out the sampled kT/C term of the switched
 input, which held-phase .noise cannot show; the noise bench prints it beside the row's figure.
 After a long power-down with 50 mV of electrode DC, `make recovery` (outside CI, tt, schematic
