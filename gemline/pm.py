@@ -34,6 +34,9 @@ CONFIGURATIONS = {("normal", "hi"): {"settle1": 0, "settle2": 0, "rhi": 1},
 SOURCE = {1: {"normal": "stage1", "settle": "settle"}, 2: {"normal": "normal", "settle": "settle"}}
 # operating-point figures that the deck prints for its configuration
 OPERATING = ("op_in1_mv", "op_in2_mv", "op_cm1_mv", "op_cm2_mv", "drift_in1_mv", "drift_in2_mv")
+# largest distance of the op from the settled transient at an OTA input: a tenth of the DC paths'
+# 20 mV, above the transient's own residual after 60 ms (about 0.6 mV at stage 1)
+DRIFT_MV = 2.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # the deck's runs, one injection each: Middlebrook's voltage and current injections in antiphase
 # at the OTA's output pins (dmv, dmi), and in phase between the drains on its output nodes and the
@@ -291,13 +294,17 @@ def figures(folder, failed=()):
 
 
 def operating_point(text):
-    """The operating-point figures of one configuration's log; LoopError if one is missing."""
+    """The operating-point figures of one configuration's log; LoopError if one is missing, or if
+    the op lies more than DRIFT_MV from the settled transient's state at either OTA input."""
     values = {}
     for name in OPERATING:
         found = re.findall(rf"(?m)^\s*{name}\s*=\s*({NUMBER})\s*$", text)
         if not found:
             raise LoopError(f"the deck printed no '{name} = number'")
         values[name] = float(found[-1])
+    for name in ("drift_in1_mv", "drift_in2_mv"):
+        if not abs(values[name]) <= DRIFT_MV:
+            raise LoopError(f"{name} = {values[name]:g}: the op lies more than {DRIFT_MV} mV from the settled transient")
     return values
 
 

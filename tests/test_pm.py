@@ -355,6 +355,14 @@ def test_operating_point_reads_the_last_printed_values():
     assert values["drift_in2_mv"] == pytest.approx(1.0)
 
 
+@pytest.mark.parametrize("name", ["drift_in1_mv", "drift_in2_mv"])
+def test_operating_point_far_from_the_transient_fails(name):
+    text = "".join(f"{key} = 1.0e+00\n" for key in pm.OPERATING) + f"{name} = {-1.5 * pm.DRIFT_MV:g}\n"
+    with pytest.raises(pm.LoopError, match=name):
+        pm.operating_point(text)
+    assert pm.operating_point(text + f"{name} = {-0.5 * pm.DRIFT_MV:g}\n")[name] == pytest.approx(-0.5 * pm.DRIFT_MV)
+
+
 def test_drains_moved_on_every_output():
     text = "drains_moved_a1p = 4\ndrains_moved_a1n = 4\ndrains_moved_a2p = 4\ndrains_moved_a2n = 4\n"
     assert pm.drains_moved(text) == {f"drains_moved_{pin}": 4 for pin in pm.OUTPUTS}
