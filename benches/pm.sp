@@ -99,12 +99,13 @@ set wr_vecnames
 * time constant) become .nodeset lines of the expanded deck, which is loaded again: the op is
 * then Newton's exact dc solution from a settled state. The nodesets hold every node while the
 * devices take their first iteration, which a plain op after the transient does not, and that
-* one moves the nodes far enough for Newton to fail. The op takes abstol = 10 pA: in the low
+* one moves the nodes far enough for Newton to fail. The op takes abstol = 100 pA: in the low
 * range OTA2's input hangs on the pseudo-resistor and the on range switch, which carry a few pA,
 * and at the default 1 pA Newton's device-current test never settles from the transient's state
-* (a deck of the bias cell, fb2 and OTA2 settled 3 s: at 10 pA it converges 7 uV from the
-* transient's input). gemline.pm fails a configuration whose op lies more than DRIFT_MV from the
-* transient's state at either OTA input.
+* (a deck of the bias cell, fb2 and OTA2 settled 3 s: at 10 pA it converges 7 uV and at 100 pA
+* 3 uV from the transient's input; at 10 pA the broken netlist below still fell back at tt).
+* gemline.pm fails a configuration whose op lies more than DRIFT_MV from the transient's state
+* at either OTA input.
 tran 1m 60m 0 2m uic
 let last = length(time) - 1
 let tran_in1 = v(g1p)[last] - (v(o1p)[last] + v(o1n)[last])/2
@@ -117,7 +118,7 @@ listing r > expanded.sp
 wrnodev settled.ic
 shell 'grep -v -F -x .end expanded.sp > settled.sp'
 shell 'sed -e s/^.ic/.nodeset/ settled.ic >> settled.sp'
-echo .option copynodesets abstol=1e-11 >> settled.sp
+echo .option copynodesets abstol=1e-10 >> settled.sp
 echo .temp $celsius >> settled.sp
 echo .end >> settled.sp
 remcirc
@@ -147,7 +148,7 @@ shell 'grep -c -e "^n[.][^ ]*_[np]mos a1nd " -e "^n[.][^ ]*_[np]mos [^ ]* [^ ]* 
 shell 'grep -c -e "^n[.][^ ]*_[np]mos a2pd " -e "^n[.][^ ]*_[np]mos [^ ]* [^ ]* a2pd " broken.sp | sed -e "s/^/drains_moved_a2p = /" >> drains.txt'
 shell 'grep -c -e "^n[.][^ ]*_[np]mos a2nd " -e "^n[.][^ ]*_[np]mos [^ ]* [^ ]* a2nd " broken.sp | sed -e "s/^/drains_moved_a2n = /" >> drains.txt'
 shell 'grep -v -e "^[.]ic v(y[12][pn])" -e "^[.]ic v(a[12][pn]d)" solved.ic | sed -e s/^.ic/.nodeset/ >> broken.sp'
-echo .option copynodesets abstol=1e-11 >> broken.sp
+echo .option copynodesets abstol=1e-10 >> broken.sp
 echo .temp $celsius >> broken.sp
 echo .end >> broken.sp
 remcirc
