@@ -11,7 +11,7 @@ Every figure below names its source. "CI run" is ``signoff run signoff/channel.t
 core extracted from its layout and every other block from its schematic. A figure that names
 only its bench comes from ``signoff sim signoff/channel.toml`` of that bench at each corner on
 the present design (tone, modes, psr, noise, startup, dcpath, pr at commit 51e20e1, pm at
-commit bf9d2b7), the core again extracted; .ci/run repeats them. Figures marked "design run"
+commit bf9d2b7, its low-range rows at 1f95ef4), the core again extracted; .ci/run repeats them. Figures marked "design run"
 come from the named bench run alone while designing.
 
 Pins
@@ -107,10 +107,11 @@ C bcs).
      - pm bench
    * - phase margin of OTA2's loop, low range (deg)
      - at least 55
+     - 79.6
      - no figure
-     - no figure
-     - no figure
-     - pm bench: the normal low-range operating point falls back and is rejected
+     - 73.9
+     - pm bench (op at abstol 100 pA, checked against the settled transient); the slow
+       operating point falls back and is rejected
    * - phase margin of OTA1's common-mode loop, broken at the output drains (deg)
      - at least 55
      - 90.9
@@ -119,10 +120,10 @@ C bcs).
      - pm bench, extracted core; broken at its sense node instead, 53.7 at tt (see Design failures)
    * - phase margin of OTA2's common-mode loop (deg)
      - at least 55
+     - 77.2
      - no figure
-     - no figure
-     - no figure
-     - pm bench: needs the normal low-range configuration; its other parts 77.2 to 82.1
+     - 78.5
+     - pm bench; at slow it needs the normal low-range configuration, whose op falls back
    * - power in either range (uW)
      - at most 300
      - 232

@@ -153,9 +153,10 @@ bench deck run with the corner's kit models while designing; the sign-off run in
      - pm and noise benches; tests/test_ngspice.py. CI run at 5eefa97: the check rejected the
        fallback in every pm configuration that hit it and in the noise bench at slow. pm at
        bf9d2b7 (each corner): stage 1's normal loops are taken with stage 2 held in settle
-       mode, and every configuration converges except normal mode in the low range, so
-       pm_ota2_lo and pm_cm2 have no figure (signoff/pending); the noise bench still has none
-       at slow.
+       mode, and every configuration converges except normal mode in the low range; at 1f95ef4
+       the op at abstol 100 pA, checked against the settled transient, converges there too at
+       tt and fast, so only pm_ota2_lo and pm_cm2 at slow have no figure (signoff/pending); the
+       noise bench still has none at slow.
    * - D5
      - Benches biased fb1's pseudo-resistors unlike the chip (replica body at its source in
        bias, at vdd in the benches) and used an ideal 5 uA for ib1.

@@ -324,8 +324,17 @@ as a thin- or thick-oxide NMOS, with or without the induced-gate-noise node of t
 (SWIGN), and with nodesets or without. The low-range failure therefore sits with the on range
 switch and fb2's PMOS-NMOS element together; its mechanism inside Newton is not found. Stage 1's
 normal-mode loops are now measured with stage 2 held in settle mode (a state of the settle
-sequence, between the falls of settle1 and settle2); stage 2's normal-mode loops in the low
-range have no figure.
+sequence, between the falls of settle1 and settle2).
+
+Cause found later in the same small deck: Newton's device-current test. OTA2's input in the low
+range hangs on the pseudo-resistor and the on range switch, which carry a few pA, and at the
+default abstol of 1 pA the test never settles from the transient's state; at 10 pA the op
+converged 7 uV from the transient's input, at 100 pA 3 uV. The pm bench now takes its op at
+abstol = 100 pA and fails a configuration whose op lies more than 2 mV from the settled
+transient at either OTA input (the normal low-range op at tt lies 0.04 mV from it at OTA2's
+input). At 10 pA the low-range configuration converged at fast but its broken netlist fell back
+at tt; at 100 pA it converges at tt and fast and still falls back at slow, where pm_ota2_lo and
+pm_cm2 have no figure.
 
 Loop gains of -1 in the pm bench
 --------------------------------

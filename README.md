@@ -69,9 +69,9 @@ doc/datasheet.rst gives more figures and their sources.
 | supply tone referred to the input (uVpk), 10 mismatch samples at tt | at most 10 | 0.10 (worst sample) | | | met |
 | phase margin of OTA1's loop (deg), worse of normal and settle mode | at least 55 | 105.3 | 102.1 | 110.3 | met |
 | phase margin of OTA2's loop, high range (deg) | at least 55 | 79.6 | 83.7 | 73.9 | met |
-| phase margin of OTA2's loop, low range (deg) | at least 55 | no figure | no figure | no figure | pending |
+| phase margin of OTA2's loop, low range (deg) | at least 55 | 79.6 | no figure | 73.9 | pending at slow |
 | phase margin of OTA1's common-mode loop (deg), broken at the output drains | at least 55 | 90.9 | 89.9 | 94.6 | met |
-| phase margin of OTA2's common-mode loop (deg) | at least 55 | no figure | no figure | no figure | pending |
+| phase margin of OTA2's common-mode loop (deg) | at least 55 | 77.2 | no figure | 78.5 | pending at slow |
 | power in either range (uW) | at most 300 | 234 | | | met |
 | function: worst gain error after power-up and a range change (dB) | at most 1 | 0.80 | 0.63 | 0.41 | met |
 | bias start-up, latest time to 10% (us) | at most 20 | 1.1 | 1.6 | 0.8 | met |
@@ -80,11 +80,12 @@ doc/datasheet.rst gives more figures and their sources.
 | logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | met |
 | logic flow violations and slack | 0, at least 0 ns | | | | pending: no flow yet |
 
-The low-range rows of OTA2 have no figure because the pm bench's operating point of the normal
-low-range configuration falls back on ngspice's transient op at every corner, which the bench
-rejects (doc/failures.rst, operating points). OTA1's common-mode loop broken at its sense node
-instead, with the output stage's local loops closed, read 53.7 deg at tt; that reading stands in
-`signoff/pending` beside the rows.
+The low-range rows of OTA2 have no figure at slow because the pm bench's operating point of the
+normal low-range configuration falls back on ngspice's transient op there, which the bench
+rejects (doc/failures.rst, operating points); their tt and fast figures come from the pm bench at
+commit 1f95ef4, the op taken at abstol 100 pA and checked against the settled transient.
+OTA1's common-mode loop broken at its sense node instead, with the output stage's local loops
+closed, read 53.7 deg at tt; that reading stands in `signoff/pending` beside the rows.
 
 The project's own rows on the DC paths and the start-up, from the same runs:
 
