@@ -54,8 +54,8 @@ Figures from `signoff sim signoff/channel.toml` of every bench at each corner on
 design (tone, modes, psr, noise, startup, dcpath, pr and logic at commit 51e20e1; pm at commit
 bf9d2b7); the core is simulated extracted from its layout and every other block from its
 schematic, as in `signoff run`, which `.ci/run` repeats on each landing. `.ci/run` in a fresh
-clone at commit 6732bff, with an empty HOME, gave the same figures: green in 46 minutes on 8
-cores, pytest 132 passed, signoff/channel.toml SIGNOFF OPEN (spec 21 of 30 items, faults 2 of 2)
+clone at commit 2622b9d, with an empty HOME, gave the same figures: green in 40 minutes on 8
+cores, pytest 134 passed, signoff/channel.toml SIGNOFF OPEN (spec 21 of 30 items, faults 2 of 2)
 and signoff/core.toml SIGNOFF PASS (drc, lvs, pex, pm_ota1, faults). Corners: tt (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, 0 C, res/cap wcs), fast (ff, 1.32 V, 70 C, res/cap bcs).
 doc/datasheet.rst gives more figures and their sources.
