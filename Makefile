@@ -68,11 +68,16 @@ figures: netlists synth logic
 	if [ $$status -ne 0 ] && { grep -q ', not measured' $(FIGURES)/tt.log || ! grep -q '^row .*, missed' $(FIGURES)/tt.log; }; then \
 	  echo "figures: a bench could not be measured (signoff exited with $$status)"; exit 1; fi
 
+# the configurations' runs go side by side (the core's fills the cores that the channel's last
+# benches leave idle); each log is printed whole when both have ended
 test: netlists synth logic layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	@for config in $(CONFIGS); do \
+	  signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  log=$(BUILD)/signoff-$$(basename $$config .toml).log; cat $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
 # CROSSINGS (outside CI): the shortest benches at the crossings of the ranges, one corner a run

@@ -79,16 +79,23 @@ option sparse
 * closed for 200 and 300 us, as after a reset), its node voltages after 60 ms become .nodeset
 * lines of the expanded deck, and that deck is loaded again: the op is then Newton's exact
 * dc solution from a settled state. copynodesets extends the nodesets to the resistors'
-* internal nodes, without which Newton meets a singular matrix there.
+* internal nodes, without which Newton meets a singular matrix there. The op takes abstol = 100 pA,
+* as the pm bench's does: OTA2's input hangs on a few pA of pseudo-resistor current, and at the
+* default 1 pA Newton's device-current test may never settle from the transient's state. gemline.noise
+* fails the run if the op lies more than DRIFT_MV from the transient's state at either OTA input.
 tran 1m 60m 0 2m uic
 let last = length(time) - 1
+let tran_in1 = v(g1p)[last] - (v(o1p)[last] + v(o1n)[last])/2
+let tran_in2 = v(g2p)[last] - (v(o2p)[last] + v(o2n)[last])/2
 let celsius = v(tk)[last]
+set tran_in1 = "$&tran_in1"
+set tran_in2 = "$&tran_in2"
 set celsius = "$&celsius"
 listing r > expanded.sp
 wrnodev settled.ic
 shell 'grep -v -F -x .end expanded.sp > settled.sp'
 shell 'sed -e s/^.ic/.nodeset/ settled.ic >> settled.sp'
-echo .option copynodesets >> settled.sp
+echo .option copynodesets abstol=1e-10 >> settled.sp
 echo .temp $celsius >> settled.sp
 echo .end >> settled.sp
 remcirc
@@ -98,12 +105,14 @@ op
 let temp_c = v(tk)
 let in1_mv = 1000*(v(g1p) - (v(o1p) + v(o1n))/2)
 let in2_mv = 1000*(v(g2p) - (v(o2p) + v(o2n))/2)
+let drift_in1_mv = in1_mv - 1000*$tran_in1
+let drift_in2_mv = in2_mv - 1000*$tran_in2
 * gate current into each input device, positive into the gate
 let gate1p_pa = -1e12*i(vg1p)
 let gate1n_pa = -1e12*i(vg1n)
 let gate2p_pa = -1e12*i(vg2p)
 let gate2n_pa = -1e12*i(vg2n)
-print temp_c in1_mv in2_mv gate1p_pa gate1n_pa gate2p_pa gate2n_pa
+print temp_c in1_mv in2_mv drift_in1_mv drift_in2_mv gate1p_pa gate1n_pa gate2p_pa gate2n_pa
 
 * STAGE 1 AT 50 KHZ: GAIN, CIN1, TG RON, VIRTUAL-GROUND RESISTANCE
 ac lin 1 50k 50k

@@ -393,8 +393,14 @@ Noise estimate at slow
 The noise bench's op falls back at slow (the whole channel in normal mode). Split by
 configuration on the same deck at slow: with stage 2 held in settle mode the op converges
 (stage 1 gain 122 at 50 kHz, electrode term 18.1 nV/rtHz), but the stage-2 term needs stage 2 in
-normal mode, and with stage 1 held in settle mode instead the op still fell back. The row has no
-figure at slow; the split is not built into the bench.
+normal mode, and with stage 1 held in settle mode instead the op still fell back. The row had no
+figure at slow; the split was not built into the bench.
+
+Fix: the pm bench's operating point (abstol = 100 pA, Operating points for pm and noise above),
+with the same 2 mV check of the op against the settled transient at each OTA input. The whole
+channel's normal-mode op then converges at slow, 0.40 mV from the transient at OTA1's input and
+0.01 mV at OTA2's (signoff sim of the noise bench, core extracted): 22.18 nV/rtHz at slow,
+22.76 at tt and 24.69 at fast.
 
 Settle sequence after a long power-down
 ---------------------------------------

@@ -2,7 +2,9 @@
 
 ngspice's d_cosim cannot start Icarus a second time in one process, so a deck that holds the
 logic runs one transient per process; `alterparam` and `reset` would leave the logic dead.
-Run as `python3 -m gemline.cases BENCH` from the project root, as a signoff command bench.
+Run as `python3 -m gemline.cases BENCH` from the project root, as a signoff command bench. A case
+that measures a parameter of the others runs first; the others then run all at once, one ngspice
+process (one thread) each.
 """
 
 import os
@@ -10,6 +12,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import benches, ngspice
@@ -62,7 +65,7 @@ def _inlined(path, root, parents=()):
 
 def run_case(bench, case, changes, root, folder, timeout=1800):
     """One ngspice run of benches/BENCH.sp with the case's parameters, stopped after timeout seconds;
-    its waveform goes to BENCH_CASE.txt."""
+    its waveform goes to BENCH_CASE.txt. Returns the run's facts as printed lines."""
     work = folder / case
     work.mkdir(parents=True, exist_ok=True)
     body = deck_body(root / "benches" / f"{bench}.sp", root)
@@ -89,8 +92,7 @@ def run_case(bench, case, changes, root, folder, timeout=1800):
     if not waveform.is_file():
         raise CaseError(f"{waveform} was not written; see {work / f'{bench}.log'}")
     waveform.replace(folder / f"{bench}_{case}.txt")
-    for name, value in ngspice.facts(text).items():
-        print(f"{name}_{case} = {value:g}")
+    return [f"{name}_{case} = {value:g}" for name, value in ngspice.facts(text).items()]
 
 
 def main(argv):
@@ -104,13 +106,18 @@ def main(argv):
             return 2
     root, folder = Path.cwd(), Path(os.environ["SIGNOFF_DIR"])
     try:
-        measured = {}
-        for case, changes in CASES[bench].items():
-            run_case(bench, case, {**changes, **measured}, root, folder)
-            if case in MEASURED.get(bench, {}):
-                name, measure = MEASURED[bench][case]
-                measured[name] = f"{measure(folder):.6g}"
-        lines = benches.BENCHES[bench](folder)
+        measured, facts = {}, []
+        first = [case for case in CASES[bench] if case in MEASURED.get(bench, {})]
+        for case in first:
+            facts += run_case(bench, case, CASES[bench][case], root, folder)
+            name, measure = MEASURED[bench][case]
+            measured[name] = f"{measure(folder):.6g}"
+        rest = [case for case in CASES[bench] if case not in first]
+        with ThreadPoolExecutor(max_workers=len(rest)) as pool:
+            runs = [pool.submit(run_case, bench, case, {**CASES[bench][case], **measured}, root, folder) for case in rest]
+        for run in runs:
+            facts += run.result()
+        lines = benches.BENCHES[bench](folder) + facts
     except (CaseError, ngspice.NgspiceError, WaveformError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

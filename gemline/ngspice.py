@@ -1,6 +1,7 @@
 """One batch ngspice run with its output screened, the deck that a command bench runs, and the run
 facts that the benches log."""
 
+import math
 import os
 import re
 import subprocess
@@ -18,6 +19,11 @@ FACTS = {"accepted_points": re.compile(r"(?m)^\s*Accepted timepoints\s*=\s*(\d+)
          "analysis_s": re.compile(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)")}
 INCLUDE = re.compile(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""")
 LEAF = re.compile(r"build/xschem/(\w+)\.spice")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# largest distance of an op from the settled transient that it starts from, at an OTA input (pm and
+# noise benches): a tenth of the DC paths' 20 mV, above the transient's own residual after 60 ms
+# (about 0.6 mV at stage 1)
+DRIFT_MV = 2.0
 
 
 class NgspiceError(Exception):
@@ -76,6 +82,28 @@ def check(text, log=None):
         raise NgspiceError(f"ngspice: the operating point failed and fell back on a transient{where}")
     if "Doing analysis at TEMP" not in text:
         raise NgspiceError(f"the deck ran no analysis{where}")
+
+
+def printed(text, names, error=NgspiceError):
+    """The last value printed on a line of its own as 'name = number' for each name; error (an
+    exception class) if one is missing or not finite."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", text)
+        if not found:
+            raise error(f"the deck printed no '{name} = number'")
+        values[name] = float(found[-1])
+        if not math.isfinite(values[name]):
+            raise error(f"{name} is not finite")
+    return values
+
+
+def settled(values, names, error=NgspiceError):
+    """error if an op figure in names (printed in mV) lies more than DRIFT_MV from the settled
+    transient's state."""
+    for name in names:
+        if not abs(values[name]) <= DRIFT_MV:
+            raise error(f"{name} = {values[name]:g}: the op lies more than {DRIFT_MV} mV from the settled transient")
 
 
 def facts(text):

@@ -21,25 +21,13 @@ STAGE1 = ("xcore", "xfb1")    # instances of stage 1; the rest of the channel fo
 TOP = 5
 # scalars that the deck prints, with the unit that the name carries
 SCALARS = ("temp_c", "stage1_gain", "cin1_pf", "tg_ron_ohm", "r_vg_ohm", "stage2_gain", "electrode_nv")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# the op's distance from the settled transient at each OTA input, in mV
+DRIFTS = ("drift_in1_mv", "drift_in2_mv")
+NUMBER = ngspice.NUMBER
 
 
 class NoiseError(Exception):
     """A missing, garbled or inconsistent input."""
-
-
-def printed(text, names):
-    """The last value printed as 'name = number' for each name; NoiseError if one is missing."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", text)
-        if not found:
-            raise NoiseError(f"the deck printed no '{name} = number'")
-        value = float(found[-1])
-        if not math.isfinite(value):
-            raise NoiseError(f"{name} is not finite")
-        values[name] = value
-    return values
 
 
 def read_spectrum(path, frequency):
@@ -130,7 +118,8 @@ def figures(folder):
     except OSError as error:
         raise NoiseError(f"{folder / 'run.log'}: cannot read ({error})") from None
     ngspice.check(text)
-    scalars = printed(text, SCALARS)
+    scalars = ngspice.printed(text, SCALARS, NoiseError)
+    ngspice.settled(ngspice.printed(text, DRIFTS, NoiseError), DRIFTS, NoiseError)
     for name in SCALARS[1:6]:
         if scalars[name] <= 0:
             raise NoiseError(f"{name} = {scalars[name]:g} is not positive")

@@ -1,16 +1,17 @@
 """Loop gains and phase margins of both OTA loops in each configuration of benches/pm.sp.
 
-Run as `python3 -m gemline.pm` from the project root, as a signoff command bench. Each
-configuration runs in its own ngspice process: the operating point of one configuration,
-reached in the same process by switching a control in a transient, did not converge.
+Run as `python3 -m gemline.pm` from the project root, as a signoff command bench, or as
+`python3 -m gemline.pm --stage1` for the configurations of stage 1's loops alone (the core's
+row). Each configuration runs in its own ngspice process, all at once: the operating point of one
+configuration, reached in the same process by switching a control in a transient, did not converge.
 """
 
 import math
 import os
-import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,10 +35,6 @@ CONFIGURATIONS = {("normal", "hi"): {"settle1": 0, "settle2": 0, "rhi": 1},
 SOURCE = {1: {"normal": "stage1", "settle": "settle"}, 2: {"normal": "normal", "settle": "settle"}}
 # operating-point figures that the deck prints for its configuration
 OPERATING = ("op_in1_mv", "op_in2_mv", "op_cm1_mv", "op_cm2_mv", "drift_in1_mv", "drift_in2_mv")
-# largest distance of the op from the settled transient at an OTA input: a tenth of the DC paths'
-# 20 mV, above the transient's own residual after 60 ms (about 0.6 mV at stage 1)
-DRIFT_MV = 2.0
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # the deck's runs, one injection each: Middlebrook's voltage and current injections in antiphase
 # at the OTA's output pins (dmv, dmi), and in phase between the drains on its output nodes and the
 # rest of those nodes (cmv, cmi); stage 1's are runs 1 to 4, stage 2's runs 5 to 8
@@ -216,14 +213,14 @@ def _read_configuration(folder, configuration, band):
     return frequency, runs
 
 
-def figures(folder, failed=()):
+def figures(folder, failed=(), ran=tuple(CONFIGURATIONS)):
     """Every figure of the bench from the deck's files in folder, locked rows first.
 
-    failed holds the (configuration, band) pairs whose deck gave no record: their loops are left
-    out, so that a row that needs one has no figure and fails. Returns the printed lines and the
-    loops without a margin."""
+    ran holds the (configuration, band) pairs that were run, and failed those whose deck gave no
+    record: the loops of the others are left out, so that a row that needs one has no figure and
+    fails. Returns the printed lines and the loops without a margin."""
     records, frequency = {}, None
-    for configuration, band in CONFIGURATIONS:
+    for configuration, band in ran:
         if (configuration, band) in failed:
             continue
         found, records[configuration, band] = _read_configuration(folder, configuration, band)
@@ -295,16 +292,9 @@ def figures(folder, failed=()):
 
 def operating_point(text):
     """The operating-point figures of one configuration's log; LoopError if one is missing, or if
-    the op lies more than DRIFT_MV from the settled transient's state at either OTA input."""
-    values = {}
-    for name in OPERATING:
-        found = re.findall(rf"(?m)^\s*{name}\s*=\s*({NUMBER})\s*$", text)
-        if not found:
-            raise LoopError(f"the deck printed no '{name} = number'")
-        values[name] = float(found[-1])
-    for name in ("drift_in1_mv", "drift_in2_mv"):
-        if not abs(values[name]) <= DRIFT_MV:
-            raise LoopError(f"{name} = {values[name]:g}: the op lies more than {DRIFT_MV} mV from the settled transient")
+    the op lies more than ngspice.DRIFT_MV from the settled transient's state at either OTA input."""
+    values = ngspice.printed(text, OPERATING, LoopError)
+    ngspice.settled(values, ("drift_in1_mv", "drift_in2_mv"), LoopError)
     return values
 
 
@@ -320,11 +310,11 @@ def drains_moved(text):
     missing, short of LEAST_DRAINS, or not the same on both sides of an OTA, or the common-mode
     break would not hold every drain."""
     counts = {}
-    for pin in OUTPUTS:
-        found = re.findall(rf"(?m)^\s*drains_moved_{pin}\s*=\s*(\d+)\s*$", text)
-        if not found:
-            raise LoopError(f"the deck printed no 'drains_moved_{pin} = count'")
-        counts[pin] = int(found[-1])
+    for pin, value in ngspice.printed(text, [f"drains_moved_{pin}" for pin in OUTPUTS], LoopError).items():
+        pin = pin.removeprefix("drains_moved_")
+        if value != int(value):
+            raise LoopError(f"drains_moved_{pin} = {value:g} is not a count")
+        counts[pin] = int(value)
         if counts[pin] < LEAST_DRAINS:
             raise LoopError(f"the deck moved {counts[pin]} drains off {pin}, fewer than {LEAST_DRAINS}")
     for stage in ("1", "2"):
@@ -359,20 +349,27 @@ def run_configuration(root, folder, mode, band):
     return lines
 
 
-def main():
+def main(argv):
+    if argv not in ([], ["--stage1"]):
+        print("usage: python3 -m gemline.pm [--stage1]", file=sys.stderr)
+        return 2
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             print(f"{name} is not set", file=sys.stderr)
             return 2
     root, folder = Path.cwd(), Path(os.environ["SIGNOFF_DIR"])
+    ran = [pair for pair in CONFIGURATIONS if not argv or pair[0] in SOURCE[1].values()]
     printed, failed = [], {}
-    for configuration, band in CONFIGURATIONS:
+    # one ngspice process (one thread) per configuration, all at once
+    with ThreadPoolExecutor(max_workers=len(ran)) as pool:
+        runs = {pair: pool.submit(run_configuration, root, folder, *pair) for pair in ran}
+    for pair, run in runs.items():
         try:
-            printed += run_configuration(root, folder, configuration, band)
+            printed += run.result()
         except (LoopError, ngspice.NgspiceError, subprocess.TimeoutExpired) as error:
-            failed[configuration, band] = error
+            failed[pair] = error
     try:
-        lines, unstable = figures(folder, failed)
+        lines, unstable = figures(folder, failed, ran)
     except (LoopError, ngspice.NgspiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -383,8 +380,8 @@ def main():
         print(f"pm: no record of the {configuration} {band} configuration: {error}", file=sys.stderr)
     for text in unstable:
         print(f"pm: no phase margin, {text}", file=sys.stderr)
-    return 1 if len(failed) == len(CONFIGURATIONS) else 0
+    return 1 if len(failed) == len(ran) else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

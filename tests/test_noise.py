@@ -6,7 +6,7 @@ from gemline import ngspice, noise
 
 ANALYSIS = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
 SCALARS = {"temp_c": 27.0, "stage1_gain": 100.0, "cin1_pf": 10.0, "tg_ron_ohm": 400.0, "r_vg_ohm": 50e3,
-           "stage2_gain": 10.0, "electrode_nv": 19.0}
+           "stage2_gain": 10.0, "electrode_nv": 19.0, "drift_in1_mv": -0.4, "drift_in2_mv": 0.01}
 
 
 def spectrum(frequency, gain, contributions):
@@ -84,6 +84,21 @@ def test_groups_sum_their_devices(tmp_path):
 def test_fallback_operating_point_fails(tmp_path):
     write_run(tmp_path, log_extra="Warning: source stepping failed\nNote: Transient op started\n")
     with pytest.raises(ngspice.NgspiceError):
+        noise.figures(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["drift_in1_mv", "drift_in2_mv"])
+def test_operating_point_far_from_the_settled_transient_fails(tmp_path, name):
+    write_run(tmp_path, scalars={**SCALARS, name: -1.5 * ngspice.DRIFT_MV})
+    with pytest.raises(noise.NoiseError, match=name):
+        noise.figures(tmp_path)
+    write_run(tmp_path, scalars={**SCALARS, name: 0.9 * ngspice.DRIFT_MV})
+    assert values(noise.figures(tmp_path)[0])["in_nv"] > 0
+
+
+def test_missing_drift_fails(tmp_path):
+    write_run(tmp_path, scalars={name: value for name, value in SCALARS.items() if name != "drift_in2_mv"})
+    with pytest.raises(noise.NoiseError, match="drift_in2_mv"):
         noise.figures(tmp_path)
 
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from gemline import pm
+from gemline import ngspice, pm
 
 FREQUENCY = np.logspace(0, 10, 201)
 SIGNAL_NAMES = pm.SIGNALS
@@ -357,10 +357,10 @@ def test_operating_point_reads_the_last_printed_values():
 
 @pytest.mark.parametrize("name", ["drift_in1_mv", "drift_in2_mv"])
 def test_operating_point_far_from_the_transient_fails(name):
-    text = "".join(f"{key} = 1.0e+00\n" for key in pm.OPERATING) + f"{name} = {-1.5 * pm.DRIFT_MV:g}\n"
+    text = "".join(f"{key} = 1.0e+00\n" for key in pm.OPERATING) + f"{name} = {-1.5 * ngspice.DRIFT_MV:g}\n"
     with pytest.raises(pm.LoopError, match=name):
         pm.operating_point(text)
-    assert pm.operating_point(text + f"{name} = {-0.5 * pm.DRIFT_MV:g}\n")[name] == pytest.approx(-0.5 * pm.DRIFT_MV)
+    assert pm.operating_point(text + f"{name} = {-0.5 * ngspice.DRIFT_MV:g}\n")[name] == pytest.approx(-0.5 * ngspice.DRIFT_MV)
 
 
 def test_drains_moved_on_every_output():
