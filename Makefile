@@ -111,5 +111,10 @@ logic-bench: $(LOGIC)/chop_ctrl_gates.v
 	sh tb/chop_ctrl_bench.sh rtl
 	sh tb/chop_ctrl_bench.sh gates
 
+# the stock OpenROAD flow of chop_ctrl into build/flow, its violations and its slack at slow and fast
+.PHONY: flow
+flow:
+	$(PYTHON) -m gemline.flow
+
 clean:
 	rm -rf $(BUILD)
