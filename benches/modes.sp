@@ -42,7 +42,9 @@ set wr_singlescale
 set wr_vecnames
 * XSPICE sets trtol to 1 for the whole circuit; the logic bridges do not need it, and 7 gave the same gain to 0.001 dB at half the CPU
 set xtrtol=7
-tran 0.2u 2.4m 0 0.2u uic
+* maximum step 0.5 us: the tone bench's high-range case at tt gave 60.6192 dB with 0.2 us and with 0.5 us
+* (under 0.0001 dB apart), in 13% less CPU (310 against 355 s); the chopper edges set most steps
+tran 0.2u 2.4m 0 0.5u uic
 let vout = v(outp)-v(outn)
 let vsrc = v(sp)-v(sn)
 let psup = -v(vbat)*i(vsup)

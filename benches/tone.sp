@@ -47,7 +47,9 @@ xdut vdd vss inp inn outp outn clk pd range_hi channel
 clp outp vss 2p
 cln outn vss 2p
 
-.tran 0.2u {tstop} 0 0.2u uic
+* maximum step 0.5 us: the tone bench's high-range case at tt gave 60.6192 dB with 0.2 us and with 0.5 us
+* (under 0.0001 dB apart), in 13% less CPU (310 against 355 s); the chopper edges set most steps
+.tran 0.2u {tstop} 0 0.5u uic
 .control
 set wr_singlescale
 set wr_vecnames

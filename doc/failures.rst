@@ -334,7 +334,10 @@ abstol = 100 pA and fails a configuration whose op lies more than 2 mV from the 
 transient at either OTA input (the normal low-range op at tt lies 0.04 mV from it at OTA2's
 input). At 10 pA the low-range configuration converged at fast but its broken netlist fell back
 at tt; at 100 pA it converges at tt and fast and still falls back at slow, where pm_ota2_lo and
-pm_cm2 have no figure.
+pm_cm2 have no figure. In the pm run at slow at commit db1f157 the normal low-range op converged
+but 44.4 mV from the settled transient at OTA1's input and 4.4 mV at OTA2's, which the 2 mV
+check refused (a Newton fixed point that loose a current test lets through is not always the
+circuit's DC state), and the broken netlist's op fell back.
 
 Loop gains of -1 in the pm bench
 --------------------------------
