@@ -33,8 +33,7 @@ GEMLINE-CHOPPER recovery bench: high-range tone after a long power-down with 50 
 vsup vbat 0 pwl(0 0 1u {vdd})
 rsup vbat vdd 1
 vss vss 0 0
-vclk clks 0 pulse(0 {vdd} 5u 5n 5n {0.5/fchop-5n} {1/fchop})
-rclk clks clk 50
+.include benches/clock.spice
 vpd pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd+5n} 0)
 rpd pds pd 50
 vrange ranges 0 {rhi*vdd}
