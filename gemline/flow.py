@@ -31,7 +31,8 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 STAGE = Path("ihp-sg13g2") / "chop_ctrl" / "base"
 CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
-# the whole flow took 124 s of CPU and 119 s of wall time on one core (signoff sim flow, tt)
+# the whole flow took 149 s of CPU and 144 s of wall time on one core (signoff sim flow, tt, the
+# 62.4 um die with flow/fill.json)
 TIMEOUT_S = 1200
 
 
