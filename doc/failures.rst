@@ -415,3 +415,33 @@ seen through its 1/101 tap, brings stage 2 back with about 1/(2 pi fHP2), some 2
 the channel recovers in roughly 0.1 s (estimate from fHP2 at tt, no run) instead of the seconds
 of the first cut. A longer settle after reset would make every bench's transient several
 milliseconds long; the logic's settle after a long power-down is not changed yet.
+
+Logic flow: power grid on a small core
+--------------------------------------
+
+The stock OpenROAD flow of chop_ctrl at 20% core utilisation stopped in the power grid with
+PDN-0185: the 51.36 um core was too narrow for the platform's TopMetal1 straps (13.6 um offset
+plus 40 um of strap). A core utilisation of 10% (a 108 um die) let it through, and led to the
+next failure.
+
+Logic flow: density markers
+---------------------------
+
+flow_drc read 12 at tt (signoff sim of the flow bench): every marker was a global density rule
+of the platform's KLayout deck (AFil.g/g1, AFil.g2/g3, M1-M5.j/k, M1-M5Fil.h/k, 35% at least over
+the whole layout). Cause: the platform's core ring needed a 17.5 um margin that holds no cells
+and no fill (57% of the 108 um die), Activ can come only from the cells and the decap fillers
+(about 42% of a filled core), and the platform's fill placed no Metal1 between the row rails and
+left Metal2 and Metal3 at about 35% of the routed core. The die read Activ 18.7%, Metal1 22.1%
+and Metal2 to Metal5 15 to 20%. Fix: the die is the core plus a 0.96 um margin (60.48 um core,
+62.4 um die), the power grid is the platform's without its ring (flow/pdn.tcl), and the fill
+rules (flow/fill.json) add smaller shapes at the kit's fill spacing. The die then reads Activ
+39.2%, Metal1 42.2%, Metal2 to Metal5 36.1 to 47.8% and TopMetal 30.2%, with 0 markers and
+a worst slack of 0.1229 ns (fast hold; signoff sim of the flow bench at commit dfc91e8). Metal2
+stands 1.1 points above its limit, so a change that adds Metal2 routing may bring a marker back.
+
+Logic flow with an empty HOME
+-----------------------------
+
+With HOME empty, as in CI, KLayout and Yosys wrote /.klayout and /.local at the file system's
+root. flow/run.sh now points HOME at build/flow/home for the flow's tools.
