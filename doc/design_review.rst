@@ -155,8 +155,10 @@ bench deck run with the corner's kit models while designing; the sign-off run in
        bf9d2b7 (each corner): stage 1's normal loops are taken with stage 2 held in settle
        mode, and every configuration converges except normal mode in the low range; at 1f95ef4
        the op at abstol 100 pA, checked against the settled transient, converges there too at
-       tt and fast, so only pm_ota2_lo and pm_cm2 at slow have no figure (signoff/pending); the
-       noise bench still has none at slow.
+       tt and fast, so only pm_ota2_lo and pm_cm2 at slow have no figure (signoff/pending). The
+       noise bench takes the same op at db1f157 and converges at every corner (signoff sim of
+       the noise bench at each corner, core extracted: 22.76, 22.18 and 24.69 nV/rtHz at tt,
+       slow and fast; the op within 0.40 mV of the settled transient at each OTA input).
    * - D5
      - Benches biased fb1's pseudo-resistors unlike the chip (replica body at its source in
        bias, at vdd in the benches) and used an ideal 5 uA for ib1.
@@ -252,7 +254,8 @@ bench deck run with the corner's kit models while designing; the sign-off run in
      - minor
      - The noise bench takes the closed-loop stage.
      - noise bench: 22.8 nV/rtHz at tt and 24.7 at fast, no figure at slow (CI run at 5eefa97);
-       OTA1's term is 11.9 nV/rtHz at tt, led by its L = 2 um loads.
+       OTA1's term is 11.9 nV/rtHz at tt, led by its L = 2 um loads. At db1f157 (signoff sim at
+       each corner, core extracted): 22.76, 22.18 and 24.69 nV/rtHz at tt, slow and fast, met.
    * - D-R9
      - The PMOS replica's sink has little headroom at slow (vpr1 near 37 mV with 0.15 um devices).
      - minor
