@@ -47,6 +47,13 @@ xdut vdd vss inp inn outp outn clk pd range_hi channel
 clp outp vss 2p
 cln outn vss 2p
 
+* TOLERANCE: reltol 5e-4 for this whole-channel transient, over the configuration's 1e-4. The
+* tone bench at tt with 5e-4 and a 0.5 us step, against the CI run at 2622b9d (1e-4, 0.2 us):
+* gain_hi 60.6183 against 60.6192 dB, dc_shift 2.7127 against 2.7111 dB, gain_lo 40.6338 against
+* 40.6345 dB, thd_lo -44.971 against -45.006 dB, pins_drift_dc -200.1 against -200.9 uV, in 215
+* against 310 s of CPU (1e-4 with the 0.5 us step). The psr figure, some 0.1 uV against a 10 uV
+* limit, moves by 0.03 uV with the step or the tolerance (sample 1).
+.options reltol=5e-4
 * maximum step 0.5 us: the tone bench's high-range case at tt gave 60.6192 dB with 0.2 us and with 0.5 us
 * (under 0.0001 dB apart), in 13% less CPU (310 against 355 s); the chopper edges set most steps
 .tran 0.2u {tstop} 0 0.5u uic
