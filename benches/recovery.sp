@@ -49,6 +49,13 @@ xelp sp inp electrode
 xeln sn inn electrode
 .ic v(xelp.e)={vdd/2+vdc} v(inp)={vdd/2+vdc-vcap} v(xeln.e)={vdd/2} v(inn)={vdd/2+vcap}
 
+* TIME-STEP AID
+* Breakpoints every 0.25 us over the first 100 us, on a bench node alone: at reltol 5e-4 the
+* supply check's pnp stopped the slow-corner power-up with 'timestep too small' at 23.9 us (tone
+* bench, high range); with these breakpoints it runs through, as in the noise and pm benches.
+vtick tick 0 pulse(0 1 0 0.1u 0.1u 0.05u 0.25u 400)
+rtick tick 0 1k
+
 * CHANNEL AND LOAD
 xdut vdd vss inp inn outp outn clk pd range_hi channel
 clp outp vss 2p

@@ -4,8 +4,13 @@ Mismatch
 ``make mismatch`` runs the tone bench at tt over 10 fixed-seed mismatch samples (configuration
 benches/mismatch.toml, outside CI), since the input pair's offset adds to the electrode DC. The
 core is extracted from its layout and the other blocks are simulated from their schematics.
-The run was at commit 753fce5; each figure was read from the sample's waveforms with
-gemline.benches, as the bench prints it.
+Each figure below was read from the sample's run log, as the bench prints it.
+
+The run started at commit accc98c (the bias cell's supply check on rdy and fb2's thick-oxide range
+switches in place). The tone deck changed while it ran: samples 1 to 5 ran at reltol 1e-4,
+samples 6 to 10 at the deck's reltol 5e-4 of commit e772527, and sample 10 also with the
+power-up time-step aid of the following commit. At tt without mismatch the two tolerances gave
+the same gain to 0.001 dB and the same shift to 0.002 dB (the comparison in the tone deck).
 
 .. list-table::
    :header-rows: 1
@@ -16,57 +21,60 @@ gemline.benches, as the bench prints it.
      - Shift (dB)
      - Chopped input resistance (kOhm)
    * - 1
-     - 60.60
-     - 58.08
-     - 2.51
-     - 1196
+     - 60.58
+     - 58.63
+     - 1.95
+     - 1177
    * - 2
-     - 60.64
-     - 57.04
-     - 3.59
-     - 1192
+     - 60.62
+     - 57.65
+     - 2.98
+     - 1198
    * - 3
-     - 60.61
-     - 57.61
-     - 3.00
-     - 1205
+     - 60.55
+     - 57.08
+     - 3.47
+     - 1208
    * - 4
-     - 60.64
-     - 57.52
-     - 3.11
-     - 1211
+     - 60.60
+     - 57.23
+     - 3.37
+     - 1191
    * - 5
-     - 60.61
-     - 58.44
-     - 2.18
-     - 1182
+     - 60.59
+     - 57.53
+     - 3.06
+     - 1207
    * - 6
      - 60.60
-     - 58.11
-     - 2.49
-     - 1186
+     - 57.69
+     - 2.91
+     - 1202
    * - 7
-     - 60.60
-     - 57.64
-     - 2.95
-     - 1205
+     - 60.59
+     - 58.68
+     - 1.91
+     - 1201
    * - 8
-     - 60.60
-     - 58.00
-     - 2.59
-     - 1199
+     - 60.61
+     - 57.27
+     - 3.35
+     - 1227
    * - 9
-     - 60.66
-     - 57.37
-     - 3.29
-     - 1191
+     - 60.61
+     - 57.93
+     - 2.69
+     - 1211
    * - 10
-     - 60.63
-     - 57.82
-     - 2.81
-     - 1180
+     - 60.61
+     - 58.00
+     - 2.61
+     - 1215
 
 Every sample misses the specification's 0.5 dB, as the nominal tt run does (2.71 dB): the
-shift spreads from 2.18 to 3.59 dB with the pair's offset, while the gain without DC stays
-within 0.07 dB. The cause and the next attempt are in
-Design failures (electrode DC tolerance, attempt 3).
+shift spreads from 1.91 to 3.47 dB with the pair's offset, while the gain without DC stays
+within 0.07 dB (60.55 to 60.62 dB). The cause and the next attempt are in Design failures
+(electrode DC tolerance, attempt 3).
+
+An earlier run, at commit 753fce5 (before the supply check and the thick-oxide range switches),
+spread the shift from 2.18 to 3.59 dB with the gain within 60.60 to 60.66 dB.

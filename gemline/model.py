@@ -5,8 +5,11 @@ with the transistors on the high-range gain at 1 kHz.
 Run as `python3 -m gemline.model` from the project root, as a signoff command bench. Three
 ngspice processes, two at a time, one thread each: benches/model.sp once per range (the blocks
 in held phase 1, in place, with the bias cell, the electrodes and the load) and the tone bench's
-high-range case (the whole channel, transient). `python3 -m gemline.model --records` reads the
-records that a run left in SIGNOFF_DIR again and simulates nothing.
+high-range case (the whole channel, transient). `python3 -m gemline.model --blocks` runs the
+block runs alone and prints the model's figures without the transistors' (the model_blocks
+bench, whose row catches a slip in a block that moves the model's gain without the whole-channel
+transient). `python3 -m gemline.model --records` reads the records that a run left in
+SIGNOFF_DIR again and simulates nothing.
 
 EQUATIONS
 Signals are differential; an admittance is that of one side, (i_p - i_n)/(v_p - v_n); s = j 2 pi f.
@@ -649,10 +652,11 @@ ERRORS = (ModelError, ngspice.NgspiceError, cases.CaseError, WaveformError, subp
 
 
 def main(argv):
-    if argv not in ([], ["--records"]):
-        print("usage: python3 -m gemline.model [--records]", file=sys.stderr)
+    if argv not in ([], ["--blocks"], ["--records"]):
+        print("usage: python3 -m gemline.model [--blocks | --records]", file=sys.stderr)
         return 2
-    simulate = not argv
+    simulate = argv != ["--records"]
+    transistors = argv != ["--blocks"]
     needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT") if simulate else ("SIGNOFF_DIR",)
     for name in needed:
         if not os.environ.get(name):
@@ -664,17 +668,18 @@ def main(argv):
         # one ngspice process (one thread) per run, two at a time: the transient, and the two
         # block runs one after the other beside it
         with ThreadPoolExecutor(max_workers=2) as pool:
-            transient = pool.submit(cases.run_case, "tone", "hi", {}, root, folder)
+            transient = pool.submit(cases.run_case, "tone", "hi", {}, root, folder) if transistors else None
             runs = {band: pool.submit(run_blocks, root, folder, band) for band in RANGES}
         for band, run in runs.items():
             try:
                 texts[band] = run.result()
             except ERRORS as error:
                 failures.append(f"{band} range's block run: {error}")
-        try:
-            facts = transient.result()
-        except ERRORS as error:
-            failures.append(f"transient: {error}")
+        if transient is not None:
+            try:
+                facts = transient.result()
+            except ERRORS as error:
+                failures.append(f"transient: {error}")
     else:
         for band in RANGES:
             try:
@@ -695,10 +700,11 @@ def main(argv):
             values.update(stage1_figures(models["hi"]))
         except ERRORS as error:
             failures.append(f"stage 1's figures: {error}")
-    try:
-        values["tran_gain_hi_db"] = transistor_gain(folder)
-    except ERRORS as error:
-        failures.append(f"transistor gain: {error}")
+    if transistors:
+        try:
+            values["tran_gain_hi_db"] = transistor_gain(folder)
+        except ERRORS as error:
+            failures.append(f"transistor gain: {error}")
     lines = []
     if "gain_hi_db" in values and "tran_gain_hi_db" in values:
         lines.append(figure_line("gain_hi_err_db", abs(values["gain_hi_db"] - values["tran_gain_hi_db"])))
@@ -708,6 +714,8 @@ def main(argv):
         print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     for failure in failures:
         print(f"error: {failure}", file=sys.stderr)
+    if not transistors:
+        return 1 if failures or "gain_hi_db" not in values else 0
     return 1 if failures or not lines or "gain_hi_err_db" not in lines[0] else 0
 
 

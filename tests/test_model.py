@@ -385,3 +385,10 @@ def test_bench_without_records_fails(tmp_path, monkeypatch, capsys):
 
 def test_bench_refuses_unknown_arguments():
     assert model.main(["--fast"]) == 2
+
+
+def test_block_runs_need_the_signoff_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["--blocks"]) == 2
+    assert "is not set" in capsys.readouterr().err
