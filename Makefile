@@ -54,7 +54,7 @@ $(BUILD)/layout/core.gds: layout/core.tcl layout/finish.py
 # FIGURES AND TESTS
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := tone modes psr noise pm startup dcpath pr logic
+BENCHES := tone modes psr noise pm startup dcpath pr logic model model_blocks flow
 JOBS ?= $(shell nproc)
 FIGURES := $(BUILD)/figures
 

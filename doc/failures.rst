@@ -445,3 +445,35 @@ Logic flow with an empty HOME
 
 With HOME empty, as in CI, KLayout and Yosys wrote /.klayout and /.local at the file system's
 root. flow/run.sh now points HOME at build/flow/home for the flow's tools.
+
+Model: stage 1 less loaded than in held phase
+---------------------------------------------
+
+The first model read the high-range gain 0.21 dB under the tone bench at tt (60.41 dB). Stage-1
+transients with the choppers running, outside the bench, gave OTA1's gain at the carrier's
+harmonics 17 to 21% above the held-phase ac (982 against 838 at 50 kHz), and a held-phase
+transient matched the ac (840), so the difference came from the switching. Cause: the
+demodulator connects the lpf to stage 1's outputs in turn; at baseband the lpf's input follows
+the demodulated signal and draws next to nothing, so stage 1 runs less loaded than in held phase.
+Fix: the model solves the switched load as a harmonic balance with stage 1's output impedance
+and the lpf's input admittance from the block run; the error at tt fell to 0.04 dB (model
+bench), and a chopped stage-1 gain of 117.4 from a transient with stiff pins against the
+model's 117.3.
+
+Model: low-range block run at slow
+----------------------------------
+
+The model's low-range block run, both stages in normal mode, fell back on the transient op at
+slow, as the pm bench's normal low-range configuration does. Fix: that run holds stage 1 in
+settle mode, and stage 1 comes from the high range's run, which the range does not touch; the
+op then converges at every corner within 0.05 mV of the settled transient.
+
+Whole-channel transients at reltol 5e-4
+---------------------------------------
+
+With reltol 5e-4 in the whole-channel decks (40% less CPU than 1e-4 at tt, the same figures
+within 0.002 dB), the tone bench's transient at slow stopped at 23.9 us with 'timestep too small'
+on the supply check's pnp (xbias.xqa), as the noise bench's power-up had at 97% of its ramp.
+Fix: the same time-step aid, breakpoints every 0.25 us over the first 100 us on a bench node
+alone; the tone bench at slow then runs every case (gain_hi 60.4411 dB, as at 1e-4) and the
+modes bench too (function 0.626 dB against 0.627).
