@@ -6,9 +6,9 @@ Run as `python3 -m gemline.model` from the project root, as a signoff command be
 ngspice processes, two at a time, one thread each: benches/model.sp once per range (the blocks
 in held phase 1, in place, with the bias cell, the electrodes and the load) and the tone bench's
 high-range case (the whole channel, transient). `python3 -m gemline.model --blocks` runs the
-block runs alone and prints the model's figures without the transistors' (the model_blocks
-bench, whose row catches a slip in a block that moves the model's gain without the whole-channel
-transient). `python3 -m gemline.model --records` reads the records that a run left in
+high range's block run alone and prints the model's figures of that range without the
+transistors' (the model_blocks bench, whose row on the model's high-range gain catches a slip in
+a block without the whole-channel transient). `python3 -m gemline.model --records` reads the records that a run left in
 SIGNOFF_DIR again and simulates nothing.
 
 EQUATIONS
@@ -657,6 +657,8 @@ def main(argv):
         return 2
     simulate = argv != ["--records"]
     transistors = argv != ["--blocks"]
+    # the block runs' ranges: the high range's alone for --blocks, whose row is the high range's
+    bands = tuple(RANGES) if transistors else ("hi",)
     needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT") if simulate else ("SIGNOFF_DIR",)
     for name in needed:
         if not os.environ.get(name):
@@ -669,7 +671,7 @@ def main(argv):
         # block runs one after the other beside it
         with ThreadPoolExecutor(max_workers=2) as pool:
             transient = pool.submit(cases.run_case, "tone", "hi", {}, root, folder) if transistors else None
-            runs = {band: pool.submit(run_blocks, root, folder, band) for band in RANGES}
+            runs = {band: pool.submit(run_blocks, root, folder, band) for band in bands}
         for band, run in runs.items():
             try:
                 texts[band] = run.result()
@@ -681,13 +683,13 @@ def main(argv):
             except ERRORS as error:
                 failures.append(f"transient: {error}")
     else:
-        for band in RANGES:
+        for band in bands:
             try:
                 texts[band] = (folder / f"blocks_{band}" / "model.log").read_text(errors="replace")
             except OSError as error:
                 failures.append(f"{band} range's block run: {error}")
     values, models = {}, {}
-    for band in RANGES:
+    for band in bands:
         if band not in texts:
             continue
         try:
