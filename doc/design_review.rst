@@ -231,7 +231,9 @@ bench deck run with the corner's kit models while designing; the sign-off run in
      - Not built yet. fb2's bounded element behind its 1/101 tap brings stage 2 back in about
        1/(2 pi fHP2), some 25 ms at tt, instead of seconds (estimate, no run); the logic's
        settle after a long power-down is still to change.
-     - Stands in signoff/pending (settle-after-pd); the recovery run outside CI is not run.
+     - Stands in signoff/pending (settle-after-pd). make recovery (tt, schematic core, its bench
+       at commit f0c56c9): stage 2 at its limit from 1.5 to 17 ms after pd falls, the gain
+       0.70 dB above the equilibrium run's 28 ms after it; not recovered by the stop time.
    * - D-R5
      - Settle ends before either OTA can work on a 1 ms ramp.
      - moderate

@@ -47,26 +47,38 @@ its range.
   that drives rdy, so the settle sequence starts only once the OTAs can run.
 - The core (input chopper and OTA1) is drawn in layout/core.tcl (Magic) with a common-centroid
   input pair, dummies and guard rings; every channel bench simulates it extracted.
+- The model (gemline/model.py) gives gain per range, band edges, input-referred noise and the
+  supply tone from block runs of the same corner (benches/model.sp: both stages, the lpf and the
+  bias cell in held phase, with their operating point settled): each stage from its capacitors
+  and its loop gain in place, the chopped charging through the switches and the electrodes, the
+  demodulator's lpf as a switched load on stage 1 (a harmonic balance), the input divider against
+  the electrodes, the lpf and stage 2. The model bench holds it against the tone bench's
+  high-range transient; the model_blocks bench runs the block runs alone.
+- chop_ctrl goes through the stock OpenROAD flow of the kit's platform (flow/run.sh): a 62.4 um
+  die around its 60.48 um core, the platform's power grid without its core ring and fill rules
+  with smaller shapes at the kit's fill spacing so that the KLayout deck's density rules hold,
+  then OpenSTA at the kit's slow and fast Liberty with the flow's parasitics and a 5% derate.
 
 ## Results
 
-Figures from `signoff sim signoff/channel.toml` of every bench at each corner on the present
-design (tone, modes, psr, noise, startup, dcpath, pr and logic at commit 51e20e1; pm at commit
-bf9d2b7); the core is simulated extracted from its layout and every other block from its
-schematic, as in `signoff run`, which `.ci/run` repeats on each landing. `.ci/run` in a fresh
-clone at commit 2622b9d, with an empty HOME, gave the same figures: green in 40 minutes on 8
-cores, pytest 134 passed, signoff/channel.toml SIGNOFF OPEN (spec 21 of 30 items, faults 2 of 2)
-and signoff/core.toml SIGNOFF PASS (drc, lvs, pex, pm_ota1, faults). Corners: tt (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, 0 C, res/cap wcs), fast (ff, 1.32 V, 70 C, res/cap bcs).
-doc/datasheet.rst gives more figures and their sources.
+Figures from the fresh-clone CI run at commit d0dec78 (`.ci/run` with an empty HOME: `signoff
+run` of signoff/channel.toml and signoff/core.toml side by side), which simulates the core
+extracted from its layout and every other block from its schematic. Corners: tt (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 0 C, res/cap wcs), fast (ff, 1.32 V, 70 C, res/cap bcs). That run took
+27 min 47 s on 8 cores; pytest 218 passed; signoff/core.toml SIGNOFF PASS (drc, lvs, pex,
+pm_ota1, the layout fault); signoff/channel.toml: spec 26 of 31 items, every failing one on the
+pending list, and faults 2 of 3, the third (the Cin1 unit fault, new in that commit) left
+without a reading because the model_blocks bench's low-range run fell back at slow under it;
+the bench now runs the high range alone, as its row is the high range's. doc/datasheet.rst
+gives more figures and their sources.
 
 | row of the specification | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | high-range gain at 1 kHz (dB) | 59 to 61 | 60.62 | 60.44 | 60.17 | met |
 | low-range gain at 1 kHz (dB) | 39 to 41 | 40.63 | 40.64 | 40.36 | met |
-| gain shift with 50 mV electrode DC (dB) | at most 0.5 | 2.71 | 1.17 | 3.65 | pending |
-| input-referred noise at 1 kHz (nV/rtHz), .noise estimate, extracted core | at most 25 | 22.8 | no figure | 24.7 | pending |
-| supply tone referred to the input (uVpk), 10 mismatch samples at tt | at most 10 | 0.10 (worst sample) | | | met |
+| gain shift with 50 mV electrode DC (dB) | at most 0.5 | 2.72 | 1.19 | 3.68 | pending |
+| input-referred noise at 1 kHz (nV/rtHz), .noise estimate, extracted core | at most 25 | 22.76 | 22.18 | 24.69 | met |
+| supply tone referred to the input (uVpk), 10 mismatch samples at tt | at most 10 | 0.11 (worst sample) | | | met |
 | phase margin of OTA1's loop (deg), worse of normal and settle mode | at least 55 | 105.3 | 102.1 | 110.3 | met |
 | phase margin of OTA2's loop, high range (deg) | at least 55 | 79.6 | 83.7 | 73.9 | met |
 | phase margin of OTA2's loop, low range (deg) | at least 55 | 79.6 | no figure | 73.9 | pending at slow |
@@ -76,18 +88,17 @@ doc/datasheet.rst gives more figures and their sources.
 | function: worst gain error after power-up and a range change (dB) | at most 1 | 0.80 | 0.63 | 0.41 | met |
 | bias start-up, latest time to 10% (us) | at most 20 | 1.1 | 1.6 | 0.8 | met |
 | low-range THD at 2 mVpk (dB), stretch | at most -50 | -45.0 | | | not met |
-| model against transistors (dB) | at most 0.3 | | | | pending: no model yet |
+| model against transistors, high-range gain (dB) | at most 0.3 | 0.037 | 0.061 | 0.046 | met |
 | logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | met |
-| logic flow violations and slack | 0, at least 0 ns | | | | pending: no flow yet |
+| logic flow: routing and DRC violations, worst slack at slow and fast with a 5% derate | 0, at least 0 ns | 0, 0.123 ns | | | met |
 
 The low-range rows of OTA2 have no figure at slow because the pm bench's operating point of the
-normal low-range configuration falls back on ngspice's transient op there, which the bench
-rejects (doc/failures.rst, operating points); their tt and fast figures come from the pm bench at
-commit 1f95ef4, the op taken at abstol 100 pA and checked against the settled transient.
-OTA1's common-mode loop broken at its sense node instead, with the output stage's local loops
-closed, read 53.7 deg at tt; that reading stands in `signoff/pending` beside the rows.
+normal low-range configuration falls back on ngspice's transient op there, or converges 44 mV
+from the settled transient, which the bench refuses (doc/failures.rst, operating points). OTA1's
+common-mode loop broken at its sense node instead, with the output stage's local loops closed,
+read 53.7 deg at tt; that reading stands in `signoff/pending` beside the rows.
 
-The project's own rows on the DC paths and the start-up, from the same runs:
+The project's own rows on the DC paths, the start-up and the model, from the same run:
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -97,20 +108,22 @@ The project's own rows on the DC paths and the start-up, from the same runs:
 | fb1 pseudo-resistor, current at +0.35 V over -0.35 V | 0.33 to 3 | 0.59 | 0.87 | 0.48 | met |
 | fHP1 (kHz), printed by the pr bench | | 4.5 | 2.7 | 11.5 | |
 | fHP2 high and low range (Hz), printed by the pr bench | | 5.8, 0.63 | 4.6, 0.40 | 13.9, 1.2 | |
-| pins' drift in the 50 mV case (uV) | +/-10 | -201 | -205 | -168 | pending |
-| 50 mV case, spread of two baselines (dB) | at most 0.1 | 0.005 | 0.137 | 0.260 | pending |
+| pins' drift in the 50 mV case (uV) | +/-10 | -223 | -224 | -195 | pending |
+| 50 mV case, spread of two baselines (dB) | at most 0.1 | 0.019 | 0.143 | 0.216 | pending |
 | supply at which rdy rises on a 1 ms ramp (V) | at least 1.0 | 1.040 | 1.054 | 1.016 | met |
 | OTA1, OTA2 output common mode after the 1 ms ramp (mV) | +/-60 | 26, -29 | 42, -27 | 13, -33 | met |
+| the model's own high-range gain (dB), model_blocks bench | 59 to 61 | 60.65 | 60.50 | 60.22 | met |
 
-One 1.2 ms whole-channel transient took 319 to 379 s of analysis on the extracted core (tone
-bench), the 2.4 ms modes transient about 700 s and the pm bench 370 to 580 s a corner, all over
-the 3 core-minute budget. The noise figure leaves out the sampled kT/C term of the switched
+In that run one 1.2 ms whole-channel transient took 525 to 580 s of analysis with about 14
+processes on the 8 cores (204 to 419 s alone on the machine, make mismatch), the 2.4 ms modes
+transient 519 to 556 s, all over the 3 core-minute budget; the whole run took 195.6 CPU-minutes,
+some 100 minutes on 2 cores. The noise figure leaves out the sampled kT/C term of the switched
 input, which held-phase .noise cannot show; the noise bench prints it beside the row's figure.
 After a long power-down with 50 mV of electrode DC, `make recovery` (outside CI, tt, schematic
-core) shows stage 2 at its limit from 1.5 to 17 ms after pd falls and the gain still 0.7 dB off
-28 ms after it. Every row that misses stands in `signoff/pending` with its reason, and CI prints
-that list. The design failure notes, the design review table and the crossings results are in
-`doc/`.
+core, its bench at commit f0c56c9) shows stage 2 at its limit from 1.5 to 17 ms after pd falls
+and the gain still 0.7 dB off 28 ms after it. Every row that misses stands in `signoff/pending`
+with its reason, and CI prints that list. The design failure notes, the design review table,
+the crossings and the mismatch results are in `doc/`.
 
 ## Sign-off
 
@@ -122,15 +135,17 @@ means that everything that failed stands in the pending list.
 
 ```
 make            # netlists (xschem), synthesis (Yosys), co-simulation image (Icarus), core layout (Magic), typical figures of every bench
-make test       # pytest, then signoff run on each configuration in signoff/
+make test       # pytest, then signoff run on each configuration in signoff/, side by side
 make crossings  # outside CI: the shortest benches at the crossings of the ranges (doc/crossings.rst)
 make mismatch   # outside CI: the tone bench over 10 fixed-seed mismatch samples at tt (doc/mismatch.rst)
 make recovery   # outside CI: the high-range gain after a long power-down with 50 mV of electrode DC, at tt on the schematic core
+make flow       # the stock OpenROAD flow of chop_ctrl and OpenSTA at slow and fast (also a bench of signoff/channel.toml)
 ```
 
 `make` and `make test` need the kit under `PDK_ROOT` (default /opt/pdk), xschem, ngspice with its
 Icarus bridge, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module
-(/opt/eda/bin/python) and `signoff` on the PATH, and Python 3.11 with numpy and scipy
+(/opt/eda/bin/python), OpenROAD, OpenSTA and OpenROAD-flow-scripts (`FLOW_HOME`, default
+/opt/orfs/flow) and `signoff` on the PATH, and Python 3.11 with numpy and scipy
 (`pip install ".[test]"`). `.ci/run` installs the packages and runs `make test`.
 
 ## Layout of the repository
@@ -140,9 +155,9 @@ Icarus bridge, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module
 | xschem/ | leaf schematics: core, fb1, chop_out, lpf, ota2, fb2, bias, clkgen |
 | spice/ | stage1, stage2 and channel, which only wire leaves; chop_ctrl's co-simulation wrapper |
 | layout/ | the core's Magic script, the step that adds EXTBlock, and the plot of the layout |
-| benches/ | ngspice decks: tone, modes, psr, noise, pm, startup, dcpath, pr, the electrode model; the crossings and mismatch configurations |
-| rtl/, tb/, flow/ | chop_ctrl, its Icarus bench and reset test, its synthesis script |
-| gemline/ | measurement code: waveform reading, tone fits, gain, THD, supply figure, bench figures, the case runner, loop gain and noise arithmetic |
+| benches/ | ngspice decks: tone, modes, psr, noise, pm, startup, dcpath, pr, the model's block runs, the electrode model; the crossings, mismatch and recovery configurations |
+| rtl/, tb/, flow/ | chop_ctrl, its Icarus bench and reset test, its synthesis script for the co-simulation, and its stock OpenROAD flow (configuration, SDC, power grid, fill rules, run script, OpenSTA script) |
+| gemline/ | measurement code: waveform reading, tone fits, gain, THD, supply figure, bench figures, the case runner, loop gain and noise arithmetic, the flow's report reader; the channel's model (gemline/model.py) |
 | tests/ | pytest with known-answer waveforms (tests/cases, written by tests/make_cases.py) and faults/ |
 | signoff/ | configurations, locked limits (copied from the lock) and the pending list |
 | doc/ | datasheet, design review, design failures, crossings, mismatch; core_layout.png, generated by layout/plot.py |
