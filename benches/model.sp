@@ -88,30 +88,11 @@ io1n 0 o1n dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 option sparse
-* SETTLED OPERATING POINT
-* As in the noise and pm benches: the channel powers up (settle switches closed for 150 and
-* 250 us after the ramp), its node voltages after 60 ms become .nodeset lines of the expanded
-* deck, which is loaded again, and the op is Newton's exact dc solution from that state, at
-* abstol = 100 pA (OTA2's input hangs on a few pA of pseudo-resistor and range-switch current).
-* gemline.model fails the run if the op lies more than DRIFT_MV from the transient's state at
-* either OTA input.
-tran 1m 60m 0 2m uic
-let last = length(time) - 1
-let tran_in1 = v(g1p)[last] - (v(o1p)[last] + v(o1n)[last])/2
-let tran_in2 = v(g2p)[last] - (v(o2p)[last] + v(o2n)[last])/2
-let celsius = v(tk)[last]
-set tran_in1 = "$&tran_in1"
-set tran_in2 = "$&tran_in2"
-set celsius = "$&celsius"
-listing r > expanded.sp
-wrnodev settled.ic
-shell 'grep -v -F -x .end expanded.sp > settled.sp'
-shell 'sed -e s/^.ic/.nodeset/ settled.ic >> settled.sp'
-echo .option copynodesets abstol=1e-10 >> settled.sp
-echo .temp $celsius >> settled.sp
-echo .end >> settled.sp
-remcirc
-source settled.sp
+* SETTLED OPERATING POINT (benches/settled_op.ngs), as in the noise and pm benches: the channel
+* powers up (settle switches closed for 150 and 250 us after the ramp) and settles 60 ms, then
+* Newton's op from its state; gemline.model fails the run if the op lies more than DRIFT_MV
+* from the transient's state at either OTA input.
+source benches/settled_op.ngs
 
 op
 let temp_c = v(tk)

@@ -73,33 +73,11 @@ cl2n o2n vss 2p
 
 .control
 option sparse
-* SETTLED OPERATING POINT
-* The plain op needs gmin stepping and fails at some corners, and the transient fallback
-* leaves the pseudo-resistor nodes unsettled. The channel is powered up (settle switches
-* closed for 200 and 300 us, as after a reset), its node voltages after 60 ms become .nodeset
-* lines of the expanded deck, and that deck is loaded again: the op is then Newton's exact
-* dc solution from a settled state. copynodesets extends the nodesets to the resistors'
-* internal nodes, without which Newton meets a singular matrix there. The op takes abstol = 100 pA,
-* as the pm bench's does: OTA2's input hangs on a few pA of pseudo-resistor current, and at the
-* default 1 pA Newton's device-current test may never settle from the transient's state. gemline.noise
-* fails the run if the op lies more than DRIFT_MV from the transient's state at either OTA input.
-tran 1m 60m 0 2m uic
-let last = length(time) - 1
-let tran_in1 = v(g1p)[last] - (v(o1p)[last] + v(o1n)[last])/2
-let tran_in2 = v(g2p)[last] - (v(o2p)[last] + v(o2n)[last])/2
-let celsius = v(tk)[last]
-set tran_in1 = "$&tran_in1"
-set tran_in2 = "$&tran_in2"
-set celsius = "$&celsius"
-listing r > expanded.sp
-wrnodev settled.ic
-shell 'grep -v -F -x .end expanded.sp > settled.sp'
-shell 'sed -e s/^.ic/.nodeset/ settled.ic >> settled.sp'
-echo .option copynodesets abstol=1e-10 >> settled.sp
-echo .temp $celsius >> settled.sp
-echo .end >> settled.sp
-remcirc
-source settled.sp
+* SETTLED OPERATING POINT (benches/settled_op.ngs): the channel powered up (settle switches
+* closed for 200 and 300 us, as after a reset) and settled 60 ms, then Newton's op from its
+* state; gemline.noise fails the run if the op lies more than DRIFT_MV from the settled
+* transient at either OTA input.
+source benches/settled_op.ngs
 
 op
 let temp_c = v(tk)

@@ -92,37 +92,10 @@ cl2n o2n vss 2p
 set wr_singlescale
 set wr_vecnames
 
-* SETTLED OPERATING POINT
-* The plain op of this circuit needs gmin stepping and fails at some corners, and ngspice's
-* transient fallback leaves the pseudo-resistor nodes where 10 us left them. The channel is
-* powered up instead, and its node voltages after 60 ms (five times the slowest pseudo-resistor
-* time constant) become .nodeset lines of the expanded deck, which is loaded again: the op is
-* then Newton's exact dc solution from a settled state. The nodesets hold every node while the
-* devices take their first iteration, which a plain op after the transient does not, and that
-* one moves the nodes far enough for Newton to fail. The op takes abstol = 100 pA: in the low
-* range OTA2's input hangs on the pseudo-resistor and the on range switch, which carry a few pA,
-* and at the default 1 pA Newton's device-current test never settles from the transient's state
-* (a deck of the bias cell, fb2 and OTA2 settled 3 s: at 10 pA it converges 7 uV and at 100 pA
-* 3 uV from the transient's input; at 10 pA the broken netlist below still fell back at tt).
-* gemline.pm fails a configuration whose op lies more than DRIFT_MV from the transient's state
-* at either OTA input.
-tran 1m 60m 0 2m uic
-let last = length(time) - 1
-let tran_in1 = v(g1p)[last] - (v(o1p)[last] + v(o1n)[last])/2
-let tran_in2 = v(g2p)[last] - (v(o2p)[last] + v(o2n)[last])/2
-let celsius = v(tk)[last]
-set tran_in1 = "$&tran_in1"
-set tran_in2 = "$&tran_in2"
-set celsius = "$&celsius"
-listing r > expanded.sp
-wrnodev settled.ic
-shell 'grep -v -F -x .end expanded.sp > settled.sp'
-shell 'sed -e s/^.ic/.nodeset/ settled.ic >> settled.sp'
-echo .option copynodesets abstol=1e-10 >> settled.sp
-echo .temp $celsius >> settled.sp
-echo .end >> settled.sp
-remcirc
-source settled.sp
+* SETTLED OPERATING POINT (benches/settled_op.ngs): the channel powered up and settled 60 ms,
+* then Newton's op from its state; gemline.pm fails a configuration whose op lies more than
+* DRIFT_MV from the settled transient at either OTA input.
+source benches/settled_op.ngs
 op
 let in1 = v(g1p) - (v(o1p) + v(o1n))/2
 let in2 = v(g2p) - (v(o2p) + v(o2n))/2
