@@ -26,7 +26,8 @@ CHOP_PERIOD = 20e-6
 ELECTRODE_LEAK = 20e6         # the two electrodes' 10 MOhm in series
 
 
-def _gain(folder, run, harmonics=1, window=WINDOW):
+def fit_case(folder, run, harmonics=1, window=WINDOW):
+    """The waveform of the tone bench's case run and the fits of its source and output at the tone."""
     wave = read_wrdata(folder / f"tone_{run}.txt")
     source = fit_tones(wave, "vsrc", SIGNAL_HZ, *window, exponential=False)
     output = fit_tones(wave, "vout", SIGNAL_HZ, *window, harmonics=harmonics)
@@ -56,7 +57,7 @@ def tone(folder):
     lines = []
     gains = {}
     for run in ("hi", "dc", "lo"):
-        wave, source, output = _gain(folder, run, harmonics=5 if run == "lo" else 1)
+        wave, source, output = fit_case(folder, run, harmonics=5 if run == "lo" else 1)
         gains[run] = gain_db(source, output, SIGNAL_HZ)
         if run == "dc":
             # the same record with a plain baseline (dc and slope), against the exponential one

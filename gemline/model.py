@@ -84,9 +84,7 @@ from scipy.optimize import brentq, minimize_scalar
 
 from . import benches, cases, ngspice, noise
 from .figures import figure_line, gain_db
-from .pm import LoopError, read_ac
-from .tonefit import fit_tones
-from .waveform import WaveformError, read_wrdata
+from .waveform import WaveformError, read_ac
 
 # SPECIFICATION
 CHOP_HZ = noise.CHOP_HZ                 # 50 kHz chopper
@@ -391,42 +389,11 @@ def band_edges(response, grid=EDGE_GRID):
 def read_record(path, names):
     """Frequency and the complex signals NAME (columns NAME_re, NAME_im) of a wrdata file of an ac
     run, one point or more; ModelError on any fault."""
-    try:
-        frequency, signals = read_ac(path) if _rows(path) > 1 else _one_point(path)
-    except LoopError as error:
-        raise ModelError(str(error)) from None
+    frequency, signals = read_ac(path, ModelError, least=1)
     missing = [name for name in names if name not in signals]
     if missing:
         raise ModelError(f"{path}: no {' '.join(missing)}")
     return frequency, {name: signals[name] for name in names}
-
-
-def _rows(path):
-    try:
-        return sum(1 for line in Path(path).read_text().splitlines() if line.strip()) - 1
-    except (OSError, UnicodeDecodeError) as error:
-        raise ModelError(f"{path}: cannot read ({error})") from None
-
-
-def _one_point(path):
-    """read_ac's checks for a record of one point, which it refuses as too short."""
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    names = [name.lower() for name in lines[0]] if lines else [""]
-    if names[0] != "frequency" or len(lines) != 2 or len(lines[1]) != len(names):
-        raise ModelError(f"{path}: not a one-point ac record with a frequency column")
-    try:
-        row = np.array(lines[1], dtype=float)
-    except ValueError:
-        raise ModelError(f"{path}: a field is not a number") from None
-    if not (np.all(np.isfinite(row)) and row[0] > 0):
-        raise ModelError(f"{path}: NaN, inf or a frequency not above 0 Hz")
-    columns = dict(zip(names, row))
-    signals = {}
-    for name in {name.rsplit("_", 1)[0] for name in names[1:]}:
-        if f"{name}_re" not in columns or f"{name}_im" not in columns:
-            raise ModelError(f"{path}: {name} lacks its real or imaginary column")
-        signals[name] = np.array([columns[f"{name}_re"] + 1j * columns[f"{name}_im"]])
-    return row[:1], signals
 
 
 def stage_from_sweep(frequency, record, number, at_hz):
@@ -513,18 +480,6 @@ def checks(blocks):
     return found
 
 
-def devices(spectrum):
-    """Output density of each noise generator's device, as gemline.noise.devices gives it (a name
-    that extends another name by '_' is a component of that device, summed in it), by set look-up:
-    the whole channel lists some 4500 names."""
-    names = {name[len("onoise_"):] for name in spectrum if name.startswith("onoise_") and name != "onoise_spectrum"}
-    totals = {name: spectrum["onoise_" + name] for name in names
-              if not any(name[:index] in names for index, letter in enumerate(name) if letter == "_")}
-    if not totals:
-        raise ModelError("the noise run lists no device contributions")
-    return totals
-
-
 def noise_terms(blocks, frequency=SIGNAL_HZ):
     """e_el, e_1, e_2 and e_in in V/rtHz at frequency (module docstring); stage 1's noise from the
     run that gave stage 1, the rest from the range's own."""
@@ -532,7 +487,7 @@ def noise_terms(blocks, frequency=SIGNAL_HZ):
     try:
         stage1 = noise.read_spectrum(blocks.stage1_folder / "noise_stage1.txt", CHOP_HZ)
         whole = noise.read_spectrum(blocks.folder / "noise_channel.txt", frequency)
-        after = [value for device, value in devices(whole).items() if noise.group(device) not in noise.STAGE1]
+        after = [value for device, value in noise.devices(whole).items() if noise.group(device) not in noise.STAGE1]
     except noise.NoiseError as error:
         raise ModelError(str(error)) from None
     if not after:
@@ -629,9 +584,7 @@ def range_figures(band, blocks):
 # TRANSISTORS
 def transistor_gain(folder):
     """High-range gain at 1 kHz of the tone bench's hi case, with the tone bench's fit."""
-    wave = read_wrdata(Path(folder) / "tone_hi.txt")
-    source = fit_tones(wave, "vsrc", SIGNAL_HZ, *benches.WINDOW, exponential=False)
-    output = fit_tones(wave, "vout", SIGNAL_HZ, *benches.WINDOW, harmonics=1)
+    _, source, output = benches.fit_case(Path(folder), "hi")
     return gain_db(source, output, SIGNAL_HZ)
 
 

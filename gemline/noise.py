@@ -59,13 +59,12 @@ def read_spectrum(path, frequency):
 
 
 def devices(spectrum):
-    """Output density of each noise generator's device (components such as _flicker summed in it)."""
-    names = [name[len("onoise_"):] for name in spectrum if name.startswith("onoise_") and name != "onoise_spectrum"]
-    totals = {}
-    for name in names:
-        if any(name.startswith(other + "_") for other in names if other != name):
-            continue
-        totals[name] = spectrum["onoise_" + name]
+    """Output density of each noise generator's device: a name that extends another name by '_'
+    is a component of that device (_flicker, or an OSDI part named in words) and is left out, as
+    the device's own line holds it. Looked up in a set: the whole channel lists some 4500 names."""
+    names = {name[len("onoise_"):] for name in spectrum if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {name: spectrum["onoise_" + name] for name in names
+              if not any(name[:index] in names for index, letter in enumerate(name) if letter == "_")}
     if not totals:
         raise NoiseError("the noise run lists no device contributions")
     return totals

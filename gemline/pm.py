@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
+from .waveform import read_ac
 
 MODES = ("normal", "settle")
 RANGES = ("hi", "lo")
@@ -55,38 +56,6 @@ SIGNALS = ("vx", "vo", "vg", "ia", "ii", "xc", "oc", "ac", "ic") + tuple(name fo
 
 class LoopError(Exception):
     """An ac record or a loop gain that gives no margin."""
-
-
-def read_ac(path):
-    """Frequency and the complex signals of one run (columns NAME_re, NAME_im); fail on any fault."""
-    path = Path(path)
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise LoopError(f"{path}: cannot read ({error})") from None
-    if len(lines) < 3:
-        raise LoopError(f"{path}: no ac data")
-    names = [name.lower() for name in lines[0]]
-    if names[0] != "frequency":
-        raise LoopError(f"{path}: first column is '{names[0]}', not frequency")
-    if any(len(row) != len(names) for row in lines[1:]):
-        raise LoopError(f"{path}: a row does not have the header's {len(names)} columns")
-    try:
-        data = np.array(lines[1:], dtype=float)
-    except ValueError:
-        raise LoopError(f"{path}: a field is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise LoopError(f"{path}: NaN or inf in the data (the simulation failed?)")
-    frequency = data[:, 0]
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise LoopError(f"{path}: frequency does not rise from above 0 Hz")
-    columns = {name: data[:, index] for index, name in enumerate(names)}
-    signals = {}
-    for name in {name.rsplit("_", 1)[0] for name in names[1:]}:
-        if f"{name}_re" not in columns or f"{name}_im" not in columns:
-            raise LoopError(f"{path}: {name} lacks its real or imaginary column")
-        signals[name] = columns[f"{name}_re"] + 1j * columns[f"{name}_im"]
-    return frequency, signals
 
 
 def middlebrook(tv, ti):
@@ -199,7 +168,7 @@ def _read_configuration(folder, configuration, band):
         path = folder / f"pm_{configuration}_{band}_{number}.txt"
         if not path.is_file():
             raise LoopError(f"{path}: missing (the deck did not write it)")
-        found, signals = read_ac(path)
+        found, signals = read_ac(path, LoopError)
         if frequency is None:
             frequency = found
         elif len(found) != len(frequency) or not np.allclose(found, frequency):

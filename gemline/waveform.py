@@ -151,3 +151,36 @@ def read_wrdata(path):
             f"{steps.max():.6g} s (linearize before wrdata)"
         )
     return Waveform(path, names, data)
+
+
+def read_ac(path, error=WaveformError, least=2):
+    """Frequency and the complex signals of an ac run that wrdata wrote (columns NAME_re, NAME_im),
+    of least points or more; error (an exception class) on any fault."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as fault:
+        raise error(f"{path}: cannot read ({fault})") from None
+    if len(lines) < least + 1:
+        raise error(f"{path}: no ac data (fewer than {least} points)")
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "frequency":
+        raise error(f"{path}: first column is '{names[0]}', not frequency")
+    if any(len(row) != len(names) for row in lines[1:]):
+        raise error(f"{path}: a row does not have the header's {len(names)} columns")
+    try:
+        data = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise error(f"{path}: a field is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise error(f"{path}: NaN or inf in the data (the simulation failed?)")
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise error(f"{path}: frequency does not rise from above 0 Hz")
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    signals = {}
+    for name in {name.rsplit("_", 1)[0] for name in names[1:]}:
+        if f"{name}_re" not in columns or f"{name}_im" not in columns:
+            raise error(f"{path}: {name} lacks its real or imaginary column")
+        signals[name] = columns[f"{name}_re"] + 1j * columns[f"{name}_im"]
+    return frequency, signals

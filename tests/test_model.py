@@ -287,7 +287,7 @@ def test_record_reads_one_point(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "cannot read|not a one-point"),
+    ("", "no ac data"),
     (" frequency vi1_re vi1_im\n 2.0e+03 1e-10 -2e-10\n", "no vo1"),
     (" frequency vi1_re vi1_im vo1_re vo1_im vo2_re vo2_im\n 2.0e+03 1e-10 -2e-10 x 4e-6 5e-3 6e-3\n", "not a number"),
     (" frequency vi1_re vi1_im vo1_re vo1_im vo2_re vo2_im\n 2.0e+03 1e-10 -2e-10 nan 4e-6 5e-3 6e-3\n", "NaN"),
@@ -352,13 +352,6 @@ def test_noise_terms_refuse_a_run_at_another_frequency(tmp_path):
     (tmp_path / "noise_channel.txt").write_text(spectrum(1e3, 5e-6, {"n.xota2.xm1.nsg13_hv_pmos": 3e-6}))
     with pytest.raises(model.ModelError, match="not 50000 Hz"):
         model.noise_terms(blocks)
-
-
-def test_device_totals_match_the_noise_bench():
-    from gemline import noise
-    values = {"frequency": 1e3, "inoise_spectrum": 1.0, "onoise_spectrum": 2.0, "onoise_n.a.b": 3.0,
-              "onoise_n.a.b_flicker": 1.0, "onoise_n.a.bc": 4.0, "onoise_r.x_1": 5.0}
-    assert model.devices(values) == noise.devices(values)
 
 
 # SUPPLY

@@ -127,3 +127,10 @@ def test_gain_that_disagrees_with_the_ac_run_fails(tmp_path):
     (tmp_path / "noise_stage1_50k.txt").write_text(spectrum(50e3, 100.0, STAGE1))
     with pytest.raises(noise.NoiseError, match="stage-1 gain"):
         noise.figures(tmp_path)
+
+
+def test_device_totals_leave_out_components_alone():
+    values = {"frequency": 1e3, "inoise_spectrum": 1.0, "onoise_spectrum": 2.0, "onoise_n.a.b": 3.0,
+              "onoise_n.a.b_flicker": 1.0, "onoise_n.a.bc": 4.0, "onoise_r.x_1": 5.0,
+              "onoise_n.x1.nr1": 6.0, "onoise_n.x1.nr1_body thermal noise": 6.0}
+    assert noise.devices(values) == {"n.a.b": 3.0, "n.a.bc": 4.0, "r.x_1": 5.0, "n.x1.nr1": 6.0}

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from gemline import ngspice, pm
+from gemline.waveform import read_ac
 
 FREQUENCY = np.logspace(0, 10, 201)
 SIGNAL_NAMES = pm.SIGNALS
@@ -233,7 +234,7 @@ def test_garbled_common_mode_run_leaves_its_row_without_a_figure(tmp_path):
     # a common-mode voltage run that read zero at the load side
     write_bench(tmp_path, {"normal": 1e3, "stage1": 1e3, "settle": 1e3})
     path = tmp_path / f"pm_settle_lo_{pm.RUNS[1]['cmv']}.txt"
-    frequency, signals = pm.read_ac(path)
+    frequency, signals = read_ac(path, pm.LoopError)
     stages = {stage: {name: signals[f"{name}{stage}"] for name in SIGNAL_NAMES} for stage in (1, 2)}
     stages[1]["oc"] = 0 * stages[1]["oc"]
     write_run(path, stages)
@@ -244,7 +245,7 @@ def test_garbled_common_mode_run_leaves_its_row_without_a_figure(tmp_path):
 
 
 def read_stages(path):
-    frequency, signals = pm.read_ac(path)
+    frequency, signals = read_ac(path, pm.LoopError)
     return {stage: {name: signals[f"{name}{stage}"] for name in SIGNAL_NAMES} for stage in (1, 2)}
 
 
