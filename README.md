@@ -157,7 +157,7 @@ Icarus bridge, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module
 | xschem/ | leaf schematics: core, fb1, chop_out, lpf, ota2, fb2, bias, clkgen |
 | spice/ | stage1, stage2 and channel, which only wire leaves; chop_ctrl's co-simulation wrapper |
 | layout/ | the core's Magic script, the step that adds EXTBlock, and the plot of the layout |
-| benches/ | ngspice decks: tone, modes, psr, noise, pm, startup, dcpath, pr, the model's block runs, the electrode model, the bench clock and the whole-channel transient settings, the settled-operating-point script of the pm, noise and model decks; the crossings, mismatch and recovery configurations |
+| benches/ | ngspice decks: tone, modes, psr, noise, pm, startup, dcpath, pr, the model's block runs, the electrode model, the bench clock and the whole-channel transient settings, the settled-operating-point script of the pm, noise and model decks, the held-phase channel of the noise and model decks; the crossings, mismatch and recovery configurations |
 | rtl/, tb/, flow/ | chop_ctrl, its Icarus bench and reset test, its synthesis script for the co-simulation, and its stock OpenROAD flow (configuration, SDC, power grid, fill rules, run script, OpenSTA script) |
 | gemline/ | measurement code: waveform reading, tone fits, gain, THD, supply figure, bench figures, the case runner, loop gain and noise arithmetic, the flow's report reader; the channel's model (gemline/model.py) |
 | tests/ | pytest with known-answer waveforms (tests/cases, written by tests/make_cases.py) and faults/ |
