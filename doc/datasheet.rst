@@ -12,7 +12,8 @@ from its layout and every other block from its schematic, at tt (1.2 V, 27 C), s
 1.08 V, 0 C, R and C wcs) and fast (ff, 1.32 V, 70 C, R and C bcs). Figures marked "design run"
 come from the named bench run alone while designing; "model" figures come from the channel's
 model (gemline/model.py) fed by block runs of the same corner, in the same CI run. The fresh-clone
-CI runs at commits 938ee47 and c03fc39 gave every figure again to the last digit.
+CI runs at commits 938ee47 and c03fc39 gave every figure again to the last digit, and at
+7c9be80 again but for the noise row, within 0.0001 nV/rtHz.
 
 Pins
 ----

@@ -67,8 +67,9 @@ extracted from its layout and every other block from its schematic. Corners: tt 
 27 C), slow (ss, 1.08 V, 0 C, res/cap wcs), fast (ff, 1.32 V, 70 C, res/cap bcs). In that run
 the Cin1 unit fault was left without a reading (the model_blocks bench's low-range run fell back
 at slow under it); the bench now runs the high range alone, as its row is the high range's. The
-fresh-clone CI runs at commits 938ee47 and c03fc39 gave the same figures to the last digit; the
-latter was green in 23 min 49 s on 8 cores (163.8 CPU-minutes), pytest 218 passed, signoff/core.toml SIGNOFF PASS
+fresh-clone CI runs at commits 938ee47, c03fc39 and 7c9be80 gave the same figures (the noise row
+within 0.0001 nV/rtHz at 7c9be80, whose noise deck shares the model's held-phase netlist); the
+last was green in 27 min 35 s on 8 cores (186.1 CPU-minutes; 23 min 49 s at c03fc39), pytest 218 passed, signoff/core.toml SIGNOFF PASS
 (drc, lvs, pex, pm_ota1, the layout fault) and signoff/channel.toml SIGNOFF OPEN (spec 26 of 31
 items, every failing one on the pending list; faults 3 of 3, the Cin1 fault reading 58.76,
 58.66 and 58.28 dB at tt, slow and fast). doc/datasheet.rst gives more figures and their
@@ -119,7 +120,7 @@ The project's own rows on the DC paths, the start-up and the model, from the sam
 In that run one 1.2 ms whole-channel transient took 525 to 580 s of analysis with about 14
 processes on the 8 cores (204 to 419 s alone on the machine, make mismatch), the 2.4 ms modes
 transient 519 to 556 s, all over the 3 core-minute budget; the whole run took 195.6 CPU-minutes
-(163.8 at c03fc39), some 80 to 100 minutes on 2 cores. The noise figure leaves out the sampled kT/C term of the switched
+(163.8 at c03fc39, 186.1 at 7c9be80), some 80 to 100 minutes on 2 cores. The noise figure leaves out the sampled kT/C term of the switched
 input, which held-phase .noise cannot show; the noise bench prints it beside the row's figure.
 After a long power-down with 50 mV of electrode DC, `make recovery` (outside CI, tt, schematic
 core, its bench at commit f0c56c9) shows stage 2 at its limit from 1.5 to 17 ms after pd falls
