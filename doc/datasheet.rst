@@ -88,12 +88,16 @@ C bcs).
      - 24.50
      - 26.59
      - CI run, noise bench (estimate; held-phase .noise cannot show this term)
-   * - supply tone referred to the input, worst of 10 mismatch samples (uVpk)
+   * - 2 kHz output tone with the 1 kHz input tone on (its second harmonic falls on the supply
+       tone), referred to the input, worst of 10 mismatch samples (uVpk)
      - at most 10
      - 0.11
      -
      -
-     - CI run, psr bench (the figure moves by some 0.03 uV with the step or the tolerance)
+     - CI run, psr bench (the figure moves by some 0.03 uV with the step or the tolerance); the
+       input tone's second harmonic and the supply tone add as phasors at 2 kHz, and the bench
+       has not been run with the supply tone alone; the model's supply tone alone, without
+       mismatch, is 0.110 at tt (Model, below)
    * - phase margin of OTA1's loop, worse of normal and settle mode (deg)
      - at least 55
      - 105.3
@@ -112,18 +116,25 @@ C bcs).
      - no figure
      - 73.9
      - CI run, pm bench; the slow operating point falls back or lies 44 mV from the settled transient, and is refused
-   * - phase margin of OTA1's common-mode loop, broken at the output drains (deg)
+   * - phase margin of OTA1's common-mode loop, broken at its sense node (deg)
      - at least 55
-     - 90.9
-     - 89.9
-     - 94.6
-     - CI run, pm bench; broken at its sense node instead, 53.7 at tt (see Design failures)
-   * - phase margin of OTA2's common-mode loop (deg)
+     - 53.7
+     - no figure
+     - 53.5
+     - not met (pending, cmfb-sense-break): pm bench at commit fff59d7 (signoff's channel
+       configuration, core extracted), normal mode, the output stage's local loops closed; at
+       slow the break read positive feedback at DC. The CI run's pm bench breaks the loop at the
+       output drains instead (90.9, 89.9 and 94.6 deg, which signoff's pm_cm1 item takes), but
+       that break also cuts the output stage's own loops, so it is not the CMFB loop's margin
+       (see Design failures, common-mode loop)
+   * - phase margin of OTA2's common-mode loop, broken at the output drains (deg)
      - at least 55
      - 77.2
      - no figure
      - 78.5
-     - CI run, pm bench; at slow it needs the normal low-range configuration
+     - CI run, pm bench; at slow it needs the normal low-range configuration; as for OTA1, this
+       break also cuts the output stage's own loops, and no figure of OTA2's loop broken at its
+       sense node is given here
    * - power in either range (uW)
      - at most 300
      - 234

@@ -343,7 +343,7 @@ Loop gains of -1 in the pm bench
 --------------------------------
 
 Once stage 1's normal loops could be taken with stage 2 in settle mode, the pm bench printed
-loops no real amplifier has: |T| = 0 dB at 180 deg flat over decades (stage 2 normal hi at
+loops no real amplifier has: ``|T|`` = 0 dB at 180 deg flat over decades (stage 2 normal hi at
 slow from 1 Hz to 1 MHz), and 'margins' of 0.2 deg or above 180 deg. Cause: each ac run drove
 two injections at once, one stage's differential injection and the other stage's common-mode
 current (1 A into its sense node). The common-mode response, about a million times the 1 V
@@ -371,8 +371,10 @@ at every frequency, because the sense network and the pull-downs sit inside the 
 now breaks the common mode at the drains on each output node (every MOS drain or source on it
 moved to a new node, a series source and a shunt current between), where every common-mode path
 passes: cm1 90.9 deg at tt, 89.9 at slow, 94.6 at fast, checked at tt against an inductor break
-(90.8 deg). The CMFB loop alone, with the output stage's local loops closed, keeps the
-53.7 deg reading of the vcms break; the design was not changed for it.
+(90.8 deg). That break also cuts the output stage's own loops, which close through the same
+node, so its figure is not the CMFB loop's margin. The CMFB loop alone, with the output stage's
+local loops closed, keeps the 53.7 deg reading of the vcms break, which the README and the
+datasheet give as the row's figure (not met); the design was not changed for it.
 
 Modes bench stopped at fast
 ---------------------------

@@ -72,7 +72,7 @@ within 0.0001 nV/rtHz at 7c9be80, whose noise deck shares the model's held-phase
 last was green in 27 min 35 s on 8 cores (186.1 CPU-minutes; 23 min 49 s at c03fc39), pytest 218 passed, signoff/core.toml SIGNOFF PASS
 (drc, lvs, pex, pm_ota1, the layout fault) and signoff/channel.toml SIGNOFF OPEN (spec 26 of 31
 items, every failing one on the pending list; faults 3 of 3, the Cin1 fault reading 58.76,
-58.66 and 58.28 dB at tt, slow and fast). doc/datasheet.rst gives more figures and their
+58.66 and 58.28 dB at tt, slow and fast). The datasheet gives more figures and their
 sources.
 
 | row of the specification | limit | tt | slow | fast | status |
@@ -81,12 +81,12 @@ sources.
 | low-range gain at 1 kHz (dB) | 39 to 41 | 40.63 | 40.64 | 40.36 | met |
 | gain shift with 50 mV electrode DC (dB) | at most 0.5 | 2.72 | 1.19 | 3.68 | pending |
 | input-referred noise at 1 kHz (nV/rtHz), .noise estimate, extracted core | at most 25 | 22.76 | 22.18 | 24.69 | met |
-| supply tone referred to the input (uVpk), 10 mismatch samples at tt | at most 10 | 0.11 (worst sample) | | | met |
+| 2 kHz output tone with the 1 kHz input tone on (its second harmonic falls on the supply tone), referred to the input (uVpk), 10 mismatch samples at tt | at most 10 | 0.11 (worst sample) | | | met |
 | phase margin of OTA1's loop (deg), worse of normal and settle mode | at least 55 | 105.3 | 102.1 | 110.3 | met |
 | phase margin of OTA2's loop, high range (deg) | at least 55 | 79.6 | 83.7 | 73.9 | met |
 | phase margin of OTA2's loop, low range (deg) | at least 55 | 79.6 | no figure | 73.9 | pending at slow |
-| phase margin of OTA1's common-mode loop (deg), broken at the output drains | at least 55 | 90.9 | 89.9 | 94.6 | met |
-| phase margin of OTA2's common-mode loop (deg) | at least 55 | 77.2 | no figure | 78.5 | pending at slow |
+| phase margin of OTA1's common-mode loop, broken at its sense node (deg) | at least 55 | 53.7 | no figure | 53.5 | not met (pending) |
+| phase margin of OTA2's common-mode loop, broken at the output drains (deg) | at least 55 | 77.2 | no figure | 78.5 | pending at slow |
 | power in either range (uW) | at most 300 | 234 | | | met |
 | function: worst gain error after power-up and a range change (dB) | at most 1 | 0.80 | 0.63 | 0.41 | met |
 | bias start-up, latest time to 10% (us) | at most 20 | 1.1 | 1.6 | 0.8 | met |
@@ -97,9 +97,25 @@ sources.
 
 The low-range rows of OTA2 have no figure at slow because the pm bench's operating point of the
 normal low-range configuration falls back on ngspice's transient op there, or converges 44 mV
-from the settled transient, which the bench refuses (doc/failures.rst, operating points). OTA1's
-common-mode loop broken at its sense node instead, with the output stage's local loops closed,
-read 53.7 deg at tt; that reading stands in `signoff/pending` beside the rows.
+from the settled transient, which the bench refuses (Design failures, operating points).
+
+OTA1's common-mode row is its loop broken at its sense node vcms, with the output stage's local
+loops closed: 53.7 deg at tt and 53.5 at fast from the pm bench at commit fff59d7 (signoff's
+channel configuration, core extracted; that break was taken out of the bench at commit 3552af3).
+At slow that break read positive feedback at DC, so there is no figure. The reading stands in
+`signoff/pending` as cmfb-sense-break. The pm bench of the CI run breaks the common mode at the
+output drains instead and reads 90.9, 89.9 and 94.6 deg at tt, slow and fast; that break also
+cuts the output stage's own loops (its Miller loop closes through the same node), so it is not
+the CMFB loop's margin. `signoff run` holds its pm_cm1 item to that drain figure, so that item is
+among the 26 of 31 that pass. OTA2's common-mode row is the same drain break; the documents
+hold no figure of OTA2's loop broken at its sense node.
+
+The supply-tone row comes from the psr bench, which drives the 100 uVpk, 1 kHz input tone (to
+measure the gain) together with the 10 mVpk, 2 kHz supply tone and reads the 2 kHz output
+component. The input tone's second harmonic falls there too and adds to the supply tone as a
+phasor, so the figure is not the supply tone alone, and may lie above or below it; the bench has
+not been run with the supply tone alone. The model's supply tone alone, without mismatch, is
+0.110 uVpk at tt (CI run, model bench; datasheet, section Model).
 
 The project's own rows on the DC paths, the start-up and the model, from the same run:
 
